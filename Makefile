@@ -1,0 +1,39 @@
+# PUDEX charge-readout channel
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist sim test pytest signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a .xschem folder under HOME, or it may exit 1 with no netlist
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+sim: netlist
+	signoff sim signoff/pudex.toml channel --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+* PUDEX fast-path pulse, 40 fC detector pulse
+
+.include benches/testbed.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+xdetector in detector charge=40f start=2u
+xidle vdd vinjh vinjl inj park testmode_idle
+xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
+
+.control
+set wr_singlescale
+set wr_vecnames
+save fast_out v.xdetector.vcurrent#branch
+tran 0.1n 3u 0 0.5n
+let fast = v(fast_out)
+let idet = i(v.xdetector.vcurrent)
+wrdata pulse.txt fast idet
+.endc
+
+.end

@@ -1,0 +1,26 @@
+* PUDEX slow-path linearity, 10 to 70 fC
+
+.include benches/testbed.spice
+.param qdet=10f
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+xdetector in detector charge={qdet} start=2u
+xidle vdd vinjh vinjl inj park testmode_idle
+xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
+
+.control
+set wr_singlescale
+set wr_vecnames
+save slow_out v.xdetector.vcurrent#branch
+foreach charge 10f 20f 30f 40f 50f 60f 70f
+  alterparam qdet = $charge
+  reset
+  tran 0.5n 4u 0 5n
+  let slow = v(slow_out)
+  let idet = i(v.xdetector.vcurrent)
+  wrdata linearity_{$charge}.txt slow idet
+end
+.endc
+
+.end

@@ -1,0 +1,28 @@
+* PUDEX slow-path noise, 2 pF detector, with a 40 fC calibration pulse
+
+.include benches/testbed.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+xdetector in detector charge=40f start=2u
+xidle vdd vinjh vinjl inj park testmode_idle
+xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
+
+* noise input reference only, open at DC
+itest 0 in dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(slow_out) itest dec 20 100 100meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+
+save slow_out v.xdetector.vcurrent#branch
+tran 0.5n 4u 0 5n
+let slow = v(slow_out)
+let idet = i(v.xdetector.vcurrent)
+wrdata pulse.txt slow idet
+.endc
+
+.end

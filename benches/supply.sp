@@ -1,0 +1,28 @@
+* PUDEX supply rejection, 10 mV supply sine from 100 kHz to 5 MHz
+
+.include benches/testbed.spice
+
+vsupply supply 0 dc {vdd} ac 0.01
+rsupply supply vdd 0.5
+xdetector in detector charge=40f start=2u
+xidle vdd vinjh vinjl inj park testmode_idle
+xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
+
+.control
+set wr_singlescale
+set wr_vecnames
+save slow_out vdd v.xdetector.vcurrent#branch
+
+* the sweep holds 0.1, 0.3, 0.58, 0.7, 0.85, 1.5 and 5 MHz within 0.6%
+ac dec 200 100k 5meg
+let slow = v(slow_out)
+let vdd = v(vdd)
+wrdata supply.txt slow vdd
+
+tran 0.5n 4u 0 5n
+let slow = v(slow_out)
+let idet = i(v.xdetector.vcurrent)
+wrdata pulse.txt slow idet
+.endc
+
+.end

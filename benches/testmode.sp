@@ -1,0 +1,71 @@
+* PUDEX test-mode charge against detector pulses, 10 and 40 fC, single and 1100 at 10 MHz
+
+.include benches/testbed.spice
+
+* lead-in of 16 cycles from tlead, first injection at tfire, 100 ns cycles
+.param tlead=1u tfire={tlead+1.6u} cycle=100n edge=0.5n
+.param qdet=0 first=0 second=0 step=0.4
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+xdetector in detector charge={qdet} start={tfire}
+xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
+
+* pin levels, step = VINJH - VINJL
+vinjl vinjl 0 0.3
+vinjh vinjh 0 {0.3+step}
+
+* sequencer outputs: park drops for the lead-in, each set bit injects in its first half
+vinj inj 0 pwl(0 0 {tfire} 0 {tfire+edge} {first*vdd} {tfire+cycle/2} {first*vdd} {tfire+cycle/2+edge} 0
++ {tfire+cycle} 0 {tfire+cycle+edge} {second*vdd} {tfire+1.5*cycle} {second*vdd} {tfire+1.5*cycle+edge} 0)
+vpark park 0 pwl(0 {vdd} {tlead} {vdd} {tlead+edge} {(1-first)*vdd} {tfire+cycle/2} {(1-first)*vdd}
++ {tfire+cycle/2+edge} {vdd} {tfire+cycle} {vdd} {tfire+cycle+edge} {(1-second)*vdd}
++ {tfire+1.5*cycle} {(1-second)*vdd} {tfire+1.5*cycle+edge} {vdd})
+
+* copy of C_INJ for the corner's capacitance
+xcinj cplus 0 cap_cmim w=7.7e-6 l=7.7e-6
+vcinj cplus 0 dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+ac lin 1 1meg 1meg
+let cinj = abs(i(vcinj)) / (2 * pi * 1meg)
+print cinj
+set cinj = "$&cinj"
+
+save slow_out inj vdd v.xdetector.vcurrent#branch
+foreach charge 10 40
+  let step = $charge / 100
+  alterparam step = $&step
+  let qcorner = $cinj * $charge / 100
+  alterparam qdet = $&qcorner
+  alterparam first = 0
+  alterparam second = 0
+  reset
+  tran 0.5n 5u 0 5n
+  let slow = v(slow_out)
+  let idet = i(v.xdetector.vcurrent)
+  wrdata det_{$charge}fc.txt slow idet
+
+  alterparam qdet = 0
+  alterparam first = 1
+  reset
+  tran 0.5n 5u 0 5n
+  let slow = v(slow_out)
+  let inj = v(inj)
+  let vdd = v(vdd)
+  wrdata single_{$charge}fc.txt slow inj vdd
+
+  alterparam second = 1
+  reset
+  tran 0.5n 5u 0 5n
+  let slow = v(slow_out)
+  let inj = v(inj)
+  let vdd = v(vdd)
+  wrdata double_{$charge}fc.txt slow inj vdd
+end
+.endc
+
+.end

@@ -1,0 +1,215 @@
+"""Figures of one bench run, printed as "name = value" from the files its deck wrote."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pudex import measure
+from pudex.measure import MeasureError, column, read_table
+
+SUPPLY_SINE = 0.010
+PSR_BAND = (100e3, 5e6)
+CSA_GAIN_AT = 100e3
+
+
+def load(folder, name):
+    path = Path(folder) / name
+    return read_table(path), path
+
+
+def edge_times(time, signal, threshold):
+    """Times at which the signal rises through the threshold."""
+    above = signal > threshold
+    return time[1:][~above[:-1] & above[1:]]
+
+
+def pulse_start(time, current):
+    """Start of a detector pulse: first sample above 1% of its peak current."""
+    hits = np.nonzero(np.abs(current) > 0.01 * np.max(np.abs(current)))[0]
+    if hits.size == 0 or np.max(np.abs(current)) == 0:
+        raise MeasureError("no detector pulse in the record")
+    return float(time[hits[0]])
+
+
+def pulse_charge(time, current):
+    return float(np.trapezoid(current, time))
+
+
+def detector_pulse(folder, name, signal="slow"):
+    table, path = load(folder, name)
+    time = column(table, "time", path)
+    current = column(table, "idet", path)
+    start = pulse_start(time, current)
+    return table, path, time, start, column(table, signal, path), pulse_charge(time, current)
+
+
+# benches
+
+def channel(folder):
+    table, path, time, start, slow, _ = detector_pulse(folder, "pulse.txt")
+    peak, _, _ = measure.pulse_peak(time, slow, start)
+    fast_peak, _, _ = measure.pulse_peak(time, column(table, "fast", path), start)
+    return {"slow_peak_mv": peak * 1e3, "fast_peak_mv": fast_peak * 1e3}
+
+
+def pulse(folder):
+    _, _, time, start, slow, _ = detector_pulse(folder, "pulse.txt")
+    return {"tpeak_ns": measure.peaking_time(time, slow, start) * 1e9,
+            "undershoot_pct": measure.undershoot_pct(time, slow, start)}
+
+
+def fast(folder):
+    _, _, time, start, signal, _ = detector_pulse(folder, "pulse.txt", "fast")
+    peak, _, _ = measure.pulse_peak(time, signal, start)
+    return {"tpeak_ns": measure.peaking_time(time, signal, start) * 1e9, "peak_mv": peak * 1e3}
+
+
+def linearity(folder):
+    files = sorted(Path(folder).glob("linearity_*.txt"))
+    if len(files) < 3:
+        raise MeasureError(f"{folder}: fewer than three linearity_*.txt records")
+    charges, peaks = [], []
+    for path in files:
+        _, _, time, start, slow, charge = detector_pulse(folder, path.name)
+        charges.append(charge)
+        peaks.append(measure.pulse_peak(time, slow, start)[0])
+    order = np.argsort(charges)
+    charges, peaks = np.array(charges)[order], np.array(peaks)[order]
+    return {"inl_pct": measure.inl_pct(charges, peaks),
+            "gain_mv_per_fc": float(np.polyfit(charges * 1e15, peaks * 1e3, 1)[0])}
+
+
+def gain_v_per_c(folder):
+    _, _, time, start, slow, charge = detector_pulse(folder, "pulse.txt")
+    if charge <= 0:
+        raise MeasureError("detector pulse carries no positive charge")
+    return measure.pulse_peak(time, slow, start)[0] / charge
+
+
+def noise(folder):
+    table, path = load(folder, "noise.txt")
+    frequency = column(table, "frequency", path)
+    density = np.abs(column(table, "onoise_spectrum", path))
+    return {"enc_e": measure.enc_electrons(frequency, density, gain_v_per_c(folder))}
+
+
+def supply(folder):
+    table, path = load(folder, "supply.txt")
+    frequency = np.real(column(table, "frequency", path))
+    ratio = np.abs(column(table, "slow", path)) / np.abs(column(table, "vdd", path))
+    band = (frequency >= PSR_BAND[0] * 0.999) & (frequency <= PSR_BAND[1] * 1.001)
+    if band.sum() < 7:
+        raise MeasureError(f"{path}: fewer than seven frequencies in the supply band")
+    worst = int(np.argmax(np.where(band, ratio, -1)))
+    charge = ratio[worst] * SUPPLY_SINE / gain_v_per_c(folder)
+    return {"psr_fc": charge * 1e15, "psr_worst_hz": float(frequency[worst])}
+
+
+def testmode(folder):
+    """Injection peaks against detector peaks of the same nominal charge.
+
+    For each step (the suffix of the file names), det_ holds a detector pulse, single_ one injection,
+    and double_ the pattern 1100; the second injection is double_ less single_.
+    """
+    steps = sorted(path.name[len("det_"):] for path in Path(folder).glob("det_*.txt"))
+    if not steps:
+        raise MeasureError(f"{folder}: no det_*.txt records")
+    figures, errors = {}, []
+    for step in steps:
+        _, _, time, start, slow, _ = detector_pulse(folder, "det_" + step)
+        reference = measure.pulse_peak(time, slow, start)[0]
+
+        single, single_path = load(folder, "single_" + step)
+        double, double_path = load(folder, "double_" + step)
+        single_time = column(single, "time", single_path)
+        single_slow = column(single, "slow", single_path)
+        threshold = 0.5 * np.max(column(single, "vdd", single_path))
+        edges = edge_times(single_time, column(single, "inj", single_path), threshold)
+        if edges.size != 1:
+            raise MeasureError(f"{single_path}: {edges.size} injection edges, one expected")
+        first = measure.pulse_peak(single_time, single_slow, edges[0])[0]
+
+        double_time = column(double, "time", double_path)
+        edges = edge_times(double_time, column(double, "inj", double_path), threshold)
+        if edges.size != 2:
+            raise MeasureError(f"{double_path}: {edges.size} injection edges, two expected")
+        difference = column(double, "slow", double_path) - np.interp(double_time, single_time, single_slow)
+        second = measure.pulse_peak(double_time, difference, edges[1])[0]
+
+        name = Path(step).stem
+        for label, peak in (("single", first), ("second", second)):
+            error = (peak / reference - 1) * 100
+            figures[f"error_{label}_{name}_pct"] = error
+            errors.append(abs(error))
+    figures["error_pct"] = max(errors)
+    return figures
+
+
+def power(folder):
+    table, path = load(folder, "power.txt")
+    time = column(table, "time", path)
+    watts = column(table, "vdd", path) * column(table, "idd", path)
+    settled = time >= time[-1] / 2
+    if settled.sum() < 3:
+        raise MeasureError(f"{path}: too few samples in the second half")
+    return {"power_mw": float(np.trapezoid(watts[settled], time[settled]) / np.ptp(time[settled])) * 1e3}
+
+
+def startup(folder):
+    table, path = load(folder, "startup.txt")
+    time = column(table, "time", path)
+    currents = [name for name in table if name.startswith("ib_")]
+    nodes = [name for name in table if name not in currents and name != "time"]
+    if not currents or not nodes:
+        raise MeasureError(f"{path}: needs ib_* currents and CSA node voltages")
+    bias = max(measure.settle_time(time, table[name], 0.05 * abs(table[name][-1])) for name in currents)
+    csa = max(measure.settle_time(time, table[name], 0.010) for name in nodes)
+    return {"bias_us": bias * 1e6, "csa_us": csa * 1e6}
+
+
+def loop(folder, gain_at=None, corner=False):
+    table, path = load(folder, "loop.txt")
+    frequency = np.real(column(table, "frequency", path))
+    loop_gain = column(table, "loop_gain", path)
+    if not np.iscomplexobj(loop_gain):
+        raise MeasureError(f"{path}: loop_gain is not complex")
+    margin, unity = measure.phase_margin(frequency, loop_gain)
+    figures = {"pm_deg": margin, "unity_hz": unity}
+    if gain_at:
+        figures["gain_db"] = measure.gain_db_at(frequency, loop_gain, gain_at)
+    if corner:
+        figures["gain_db"] = measure.in_band_gain_db(loop_gain)
+        figures["corner_hz"] = measure.low_corner(frequency, loop_gain)
+    return figures
+
+
+BENCHES = {
+    "channel": channel, "pulse": pulse, "fast": fast, "linearity": linearity, "noise": noise,
+    "supply": supply, "testmode": testmode, "power": power, "startup": startup,
+    "loop": loop, "loop_csa": lambda folder: loop(folder, gain_at=CSA_GAIN_AT),
+    "loop_boost": lambda folder: loop(folder, corner=True),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    try:
+        figures = BENCHES[args.bench](args.folder)
+    except MeasureError as error:
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

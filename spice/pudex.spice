@@ -1,0 +1,21 @@
+* PUDEX channel top
+
+.subckt pudex VDD VSS IN SLOW_OUT FAST_OUT VINJH VINJL INJ PARK
+
+* references and bias currents
+xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
+
+* charge amplifier, every loop closed
+xcsa VDD VSS IN IN CSA_OUT POR VFB VWELL BOOST_N BOOST_N BOOST_P BOOST_P IB_CSA csa
+
+* slow path
+xpzc CSA_OUT PZ VFB VWELL VSS pzc
+xslow VDD VSS PZ VIN_REF VREF2 IB_DIFF IB_BT1 IB_BT2 SLOW_OUT slow_shaper
+
+* fast path
+xfast VDD VSS CSA_OUT VIN_REF IB_FAST FAST_OUT fast_shaper
+
+* test charge
+xinject VDD VSS IN VPARK VINJH VINJL INJ PARK inject
+
+.ends pudex

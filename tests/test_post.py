@@ -1,0 +1,163 @@
+import math
+
+import numpy as np
+import pytest
+
+from pudex import post
+
+STEP = 1e-9
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def grid(length, start):
+    """1 ns steps plus the detector's corners, as the simulator's breakpoints give them."""
+    return np.union1d(np.arange(0, length, STEP), start + np.array([0, 0.2e-9, 1.8e-9, 2.0e-9]))
+
+
+def detector(time, start, charge):
+    """Trapezoid of 1.8 ns carrying the charge, like the benches' detector."""
+    height = charge / 1.8e-9
+    return np.interp(time, [0, start, start + 0.2e-9, start + 1.8e-9, start + 2.0e-9, 1], [0, 0, height, height, 0, 0])
+
+
+def shaped(time, start, height, tau=100e-9, order=4):
+    x = np.clip((time - start) / tau, 0, None)
+    return height * (x / order) ** order * np.exp(order - x)
+
+
+def pulse_file(path, start=2e-6, charge=40e-15, gain=5e12, baseline=0.4, length=6e-6):
+    time = grid(length, start)
+    write(path, {"time": time, "slow": baseline + shaped(time, start, gain * charge),
+                 "fast": 0.6 + shaped(time, start, 1e12 * charge, tau=7.5e-9), "idet": detector(time, start, charge)})
+
+
+def test_channel_reads_the_slow_peak(tmp_path):
+    pulse_file(tmp_path / "pulse.txt")
+    figures = post.channel(tmp_path)
+    assert figures["slow_peak_mv"] == pytest.approx(200, rel=1e-3)
+    assert figures["fast_peak_mv"] == pytest.approx(40, rel=1e-3)
+
+
+def test_pulse_peaking_time(tmp_path):
+    pulse_file(tmp_path / "pulse.txt")
+    assert post.pulse(tmp_path)["tpeak_ns"] == pytest.approx((4 - 0.531456) * 100, rel=3e-3)
+
+
+def test_linearity_of_a_compressing_channel(tmp_path):
+    charges = np.arange(10, 71, 10) * 1e-15
+    # peaks of 5 mV/fC less a square term, so the line deviates by a known amount
+    for index, charge in enumerate(charges):
+        time = grid(3e-6, 1e-6)
+        peak = 5e12 * charge - 6e24 * charge ** 2
+        write(tmp_path / f"linearity_{index}.txt", {"time": time, "slow": 0.4 + shaped(time, 1e-6, peak),
+                                                    "idet": detector(time, 1e-6, charge)})
+    peaks = 5e12 * charges - 6e24 * charges ** 2
+    slope, offset = np.polyfit(charges, peaks, 1)
+    expected = np.max(np.abs(peaks - slope * charges - offset)) / (slope * charges[-1] + offset) * 100
+    assert post.linearity(tmp_path)["inl_pct"] == pytest.approx(expected, rel=2e-3)
+    assert expected > 0.5
+
+
+def test_noise_of_white_density(tmp_path):
+    pulse_file(tmp_path / "pulse.txt")
+    frequency = np.linspace(1e3, 1e7 + 1e3, 1001)
+    write(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)})
+    enc = 100e-9 * math.sqrt(1e7) / 5e12 / 1.602176634e-19
+    assert post.noise(tmp_path)["enc_e"] == pytest.approx(enc, rel=2e-3)
+
+
+@pytest.mark.parametrize("worst", [0, -1])
+def test_supply_takes_the_worst_frequency(tmp_path, worst):
+    pulse_file(tmp_path / "pulse.txt")
+    frequency = np.logspace(5, math.log10(5e6), 9)
+    response = np.full(9, 1e-3) + 0j
+    response[worst] = 5e-3
+    vdd = np.full(9, 1.0) + 0j
+    write(tmp_path / "supply.txt", {"frequency": frequency, "slow": response.real, "slow ": response.imag,
+                                    "vdd": vdd.real, "vdd ": vdd.imag})
+    # complex columns repeat their name: rewrite the header
+    text = (tmp_path / "supply.txt").read_text().split("\n", 1)
+    (tmp_path / "supply.txt").write_text("frequency slow slow vdd vdd\n" + text[1])
+    figures = post.supply(tmp_path)
+    # 5e-3 of 10 mV is 50 uV, over 5 mV/fC
+    assert figures["psr_fc"] == pytest.approx(0.01, rel=2e-3)
+    assert figures["psr_worst_hz"] == pytest.approx(frequency[worst])
+
+
+def make_testmode_files(folder, single_gain, second_gain, step="q40.txt"):
+    charge, start = 40e-15, 2e-6
+    time = grid(5e-6, start)
+    vdd = np.full_like(time, 1.2)
+    write(folder / f"det_{step}", {"time": time, "slow": 0.4 + shaped(time, start, 5e12 * charge),
+                                   "idet": detector(time, start, charge)})
+    inj_one = np.where((time >= start) & (time < start + 50e-9), 1.2, 0)
+    inj_two = inj_one + np.where((time >= start + 100e-9) & (time < start + 150e-9), 1.2, 0)
+    first = shaped(time, start, single_gain * 5e12 * charge)
+    second = shaped(time, start + 100e-9, second_gain * 5e12 * charge)
+    write(folder / f"single_{step}", {"time": time, "slow": 0.4 + first, "inj": inj_one, "vdd": vdd})
+    write(folder / f"double_{step}", {"time": time, "slow": 0.4 + first + second, "inj": inj_two, "vdd": vdd})
+
+
+@pytest.mark.parametrize("single, second, worst", [(1.01, 0.97, 3.0), (0.97, 1.01, 3.0), (1.02, 1.005, 2.0)])
+def test_testmode_takes_the_worst_injection(tmp_path, single, second, worst):
+    make_testmode_files(tmp_path, single, second)
+    figures = post.testmode(tmp_path)
+    assert figures["error_pct"] == pytest.approx(worst, abs=0.05)
+    assert figures["error_single_q40_pct"] == pytest.approx((single - 1) * 100, abs=0.05)
+
+
+def test_testmode_refuses_a_missing_second_edge(tmp_path):
+    make_testmode_files(tmp_path, 1.0, 1.0)
+    single = (tmp_path / "single_q40.txt").read_text()
+    (tmp_path / "double_q40.txt").write_text(single)
+    with pytest.raises(post.MeasureError, match="two expected"):
+        post.testmode(tmp_path)
+
+
+def test_power_of_a_steady_current(tmp_path):
+    time = np.linspace(0, 20e-6, 2001)
+    current = 2e-3 + np.where(time < 5e-6, 1e-3, 0)
+    write(tmp_path / "power.txt", {"time": time, "vdd": np.full_like(time, 1.2), "idd": current})
+    assert post.power(tmp_path)["power_mw"] == pytest.approx(2.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("slow_current", ["ib_diff", "ib_fast"])
+def test_startup_takes_the_slowest_current(tmp_path, slow_current):
+    time = np.linspace(0, 2e-3, 200001)
+    columns = {"time": time, "ib_diff": 10e-6 * (1 - np.exp(-time / 2e-6)),
+               "ib_fast": 10e-6 * (1 - np.exp(-time / 2e-6)), "csa_out": 0.5 + 0.3 * np.exp(-time / 20e-6)}
+    columns[slow_current] = 10e-6 * (1 - np.exp(-time / 8e-6))
+    write(tmp_path / "startup.txt", columns)
+    figures = post.startup(tmp_path)
+    assert figures["bias_us"] == pytest.approx(8 * math.log(20), rel=2e-3)
+    assert figures["csa_us"] == pytest.approx(20 * math.log(30), rel=2e-3)
+
+
+def test_loop_reads_margin_and_gain(tmp_path):
+    frequency = np.logspace(0, 10, 2001)
+    s = 2j * np.pi * frequency
+    loop_gain = 1e5 * math.sqrt(2) / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * 1e6)))
+    write(tmp_path / "loop.txt", {"frequency": frequency, "a": loop_gain.real, "b": loop_gain.imag})
+    text = (tmp_path / "loop.txt").read_text().split("\n", 1)
+    (tmp_path / "loop.txt").write_text("frequency loop_gain loop_gain\n" + text[1])
+    figures = post.BENCHES["loop_csa"](tmp_path)
+    assert figures["pm_deg"] == pytest.approx(45, abs=0.2)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(1e5 * math.sqrt(2) / math.hypot(1, 1e4)), abs=0.05)
+
+
+@pytest.mark.parametrize("bench", sorted(post.BENCHES))
+def test_every_bench_fails_on_an_empty_folder(tmp_path, bench, capsys):
+    assert post.main([bench, str(tmp_path)]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_no_folder_is_an_error(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        post.main(["pulse"])
