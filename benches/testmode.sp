@@ -23,7 +23,7 @@ vpark park 0 pwl(0 {vdd} {tlead} {vdd} {tlead+edge} {(1-first)*vdd} {tfire+cycle
 + {tfire+1.5*cycle} {(1-second)*vdd} {tfire+1.5*cycle+edge} {vdd})
 
 * copy of C_INJ for the corner's capacitance
-xcinj cplus 0 cap_cmim w=7.7e-6 l=7.7e-6
+xcinj cplus 0 cap_cmim w=8.11e-6 l=8.11e-6
 vcinj cplus 0 dc 0 ac 1
 
 .control

@@ -1,0 +1,49 @@
+Differentiator loop gain
+.include spice/fast_shaper.spice
+.include spice/slow_shaper.spice
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* bias, charge amplifier with detector, pole-zero network, fast shaper
+xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
+xcsa VDD VSS IN IN CSA_OUT POR VFB VWELL BN BN BP BP IB_CSA csa
+cdet IN VSS 2p
+xpzc CSA_OUT PZ VFB VWELL VSS pzc
+xfast VDD VSS CSA_OUT VIN_REF IB_FAST FAST_OUT fast_shaper
+cfast FAST_OUT VSS 0.2p
+
+* differentiator, broken between its network and the amplifier input
+xdiff_amp VDD VSS VIN_REF PZ_AMP DIFF IB_DIFF shaper_amp
+xdiff_net PZ DIFF VSS diff_network
+vbreak PZ_AMP PZ dc 0 ac 1
+ibreak 0 PZ_AMP dc 0 ac 0
+
+* bt1 and bt2 as load
+xbt1_amp VDD VSS VIN_REF VG1 BT1 IB_BT1 shaper_amp
+xbt1_net DIFF VG1 BT1 VSS bt1_network
+xbt2_ref VIN_REF VREF2 REF2 VSS bt2_reference
+xbt2_amp VDD VSS REF2 VG2 BT2 IB_BT2 shaper_amp
+xbt2_net BT1 VG2 BT2 VSS bt2_network
+
+* output filter and load
+xfilter BT2 SLOW_OUT VSS output_filter
+cload SLOW_OUT VSS 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* voltage and current injection at the break (Middlebrook)
+ac dec 20 1 10g
+alter @vbreak[acmag]=0
+alter @ibreak[acmag]=1
+ac dec 20 1 10g
+
+let tv = -ac1.v(pz)/ac1.v(pz_amp)
+let ti = ac2.i(vbreak)/(1-ac2.i(vbreak))
+let loop_gain = (tv*ti-1)/(tv+ti+2)
+wrdata loop.txt loop_gain
+.endc
+.end

@@ -1,0 +1,52 @@
+* PUDEX start-up from a 10 us supply ramp
+
+.include spice/slow_shaper.spice
+.include spice/fast_shaper.spice
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 0.5
+
+* channel as in pudex, with the bias lines through ammeters
+xbias vdd 0 por vin_ref vref2 vpark vfb vwell ib_csa_b ib_diff_b ib_bt1_b ib_bt2_b ib_fast_b bias
+vib_csa ib_csa ib_csa_b 0
+vib_diff ib_diff ib_diff_b 0
+vib_bt1 ib_bt1 ib_bt1_b 0
+vib_bt2 ib_bt2 ib_bt2_b 0
+vib_fast ib_fast ib_fast_b 0
+xcsa vdd 0 in in csa_out por vfb vwell boost_n boost_n boost_p boost_p ib_csa csa
+xpzc csa_out pz vfb vwell 0 pzc
+xslow vdd 0 pz vin_ref vref2 ib_diff ib_bt1 ib_bt2 slow_out slow_shaper
+xfast vdd 0 csa_out vin_ref ib_fast fast_out fast_shaper
+xinject vdd 0 in vpark vinjh vinjl inj park inject
+
+* detector, loads and idle test-mode pins
+cdetector in 0 2p
+cslow slow_out 0 1p
+cfast fast_out 0 0.2p
+vinjh vinjh 0 0.7
+vinjl vinjl 0 0.3
+rinj inj 0 200
+rpark park vdd 200
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vib_csa#branch vib_diff#branch vib_bt1#branch vib_bt2#branch vib_fast#branch
++ xcsa.d1 xcsa.s3 xcsa.g5 xcsa.g6 csa_out boost_n boost_p
+tran 20n 2m 0 2u uic
+let ib_csa = i(vib_csa)
+let ib_diff = i(vib_diff)
+let ib_bt1 = i(vib_bt1)
+let ib_bt2 = i(vib_bt2)
+let ib_fast = i(vib_fast)
+let drain_m1 = v(xcsa.d1)
+let source_m3 = v(xcsa.s3)
+let gate_booster_n = v(xcsa.g5)
+let gate_booster_p = v(xcsa.g6)
+let csa_out = v(csa_out)
+let cascode_n = v(boost_n)
+let cascode_p = v(boost_p)
+wrdata startup.txt ib_csa ib_diff ib_bt1 ib_bt2 ib_fast drain_m1 source_m3 gate_booster_n gate_booster_p csa_out cascode_n cascode_p
+.endc
+
+.end

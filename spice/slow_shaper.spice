@@ -1,0 +1,108 @@
+* PUDEX slow shaper: differentiator and two bridged-T sections
+
+* Resistors are rppd with w = 2u, R = 129.2 Ohm/um * l + 35 Ohm at typical
+* (w = 1u in the bt2 reference divider, 258.5 Ohm/um * l + 39 Ohm).
+* Capacitors are square cap_cmim, C = 1.5 fF/um2 * area + 40 aF/um * perimeter.
+
+* tau_n = 241.8 ns. The ideal shaper would peak at 1.494 tau_n, and the
+* amplifiers and the output filter add about 34 ns, so the typical peaking
+* time from 1% of the peak is 395 ns.
+
+* Gain is spread as 3.0 mV/fC at DIFF, G1 = 3.2 and G2 = 1.76 (5.0 mV/fC at
+* SLOW_OUT, where 0.311 G1 G2 = 1.75 is 5% above the ideal shaper to make up
+* for the amplifiers and the output filter). Every noise source after the
+* differentiator sees the DC gain of the bridged-T sections, so we take as
+* much gain as the swing allows early.
+* At 70 fC DIFF rises by about 205 mV and bt1 falls by about 215 mV.
+
+* differentiator feedback, R_0 C_0 = tau_n / A0 with A0 = 1.4766878
+.subckt diff_network PZ DIFF VSS
+* C_0 = N C_F (2 mV/fC) / (3.0 mV/fC) = 5.333 pF
+XC0 DIFF PZ cap_cmim w=59.58e-6 l=59.58e-6 m=1
+* R_0 = tau_n / (A0 C_0) = 30.7 kOhm
+XR0 DIFF PZ VSS rppd w=2e-6 l=237.32e-6 b=0 m=1
+XCW1 PZ VSS cparasitic C=30f
+XCW2 DIFF VSS cparasitic C=30f
+.ends diff_network
+
+* first bridged-T, A1 = 1.4166647, W1 = 0.5978596, G1 = 3.2
+* R = 12.5 kOhm, not 100 kOhm, because R6 at 100 kOhm alone adds about
+* 300 e- rms of ENC. The capacitors grow by the same factor.
+.subckt bt1_network IN VG OUT VSS
+* R6 = (R1 + R2) / G1 = 7.812 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=60.19e-6 b=0 m=1
+* R1 = R2 = R = 12.5 kOhm
+XR1 OUT MID VSS rppd w=2e-6 l=96.46e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=96.46e-6 b=0 m=1
+* C3 = tau_n / (A1 R) = 13.65 pF, two units, returned to VSS
+XC3A MID VSS cap_cmim w=67.41e-6 l=67.41e-6 m=1
+XC3B MID VSS cap_cmim w=67.41e-6 l=67.41e-6 m=1
+* C2 = C3 / (1 + (W1/A1)^2) = 11.59 pF, two units
+XC2A OUT VG cap_cmim w=62.10e-6 l=62.10e-6 m=1
+XC2B OUT VG cap_cmim w=62.10e-6 l=62.10e-6 m=1
+XCW1 VG VSS cparasitic C=30f
+XCW2 OUT VSS cparasitic C=30f
+XCW3 MID VSS cparasitic C=20f
+.ends bt1_network
+
+* second bridged-T, A2 = 1.2036832, W2 = 1.2994843, G2 = 1.76
+.subckt bt2_network IN VG OUT VSS
+* R6 = (R1 + R2) / G2 = 28.41 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=219.57e-6 b=0 m=1
+* R1 = R2 = R = 25 kOhm
+XR1 OUT MID VSS rppd w=2e-6 l=193.19e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=193.19e-6 b=0 m=1
+* C3 = tau_n / (A2 R) = 8.035 pF, returned to VSS
+XC3 MID VSS cap_cmim w=73.14e-6 l=73.14e-6 m=1
+* C2 = C3 / (1 + (W2/A2)^2) = 3.711 pF
+XC2 OUT VG cap_cmim w=49.68e-6 l=49.68e-6 m=1
+XCW1 VG VSS cparasitic C=30f
+XCW2 OUT VSS cparasitic C=30f
+XCW3 MID VSS cparasitic C=20f
+.ends bt2_network
+
+* bt2 reference divider
+* bt1 rests at VIN_REF, so with VREF2 itself on the non-inverting input the
+* 0.18 V across R6 would pull SLOW_OUT 0.32 V below VREF2. The divider has
+* the ratio of the section, RB / RA = (R1 + R2) / R6 = G2, which puts
+* SLOW_OUT at VREF2 and draws 0.12 uA between the two references. CF holds
+* its noise and the reference ripple below 21 kHz.
+.subckt bt2_reference VIN_REF VREF2 REF VSS
+* RA = 20 R6 = 568.2 kOhm
+XRA VIN_REF REF VSS rppd w=1e-6 l=2198.27e-6 b=0 m=1
+* RB = 20 (R1 + R2) = 1 MOhm
+XRB VREF2 REF VSS rppd w=1e-6 l=3869.07e-6 b=0 m=1
+* CF = 20 pF, two units
+XCFA REF VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
+XCFB REF VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
+.ends bt2_reference
+
+* output filter
+* bt2 passes its own amplifier noise at unity gain up to its loop bandwidth,
+* about 20 MHz, which adds some 160 e- rms. This RC outside the loop cuts it
+* at 4 MHz.
+.subckt output_filter IN OUT VSS
+* R_O = 4 kOhm
+XRO IN OUT VSS rppd w=2e-6 l=30.68e-6 b=0 m=1
+* C_O = 10 pF, two units
+XCOA OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
+XCOB OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
+.ends output_filter
+
+.subckt slow_shaper VDD VSS PZ VIN_REF VREF2 IB_DIFF IB_BT1 IB_BT2 SLOW_OUT
+
+* differentiator, DIFF rises
+xdiff_amp VDD VSS VIN_REF PZ DIFF IB_DIFF shaper_amp
+xdiff_net PZ DIFF VSS diff_network
+
+* bt1, falls
+xbt1_amp VDD VSS VIN_REF VG1 BT1 IB_BT1 shaper_amp
+xbt1_net DIFF VG1 BT1 VSS bt1_network
+
+* bt2, rises
+xbt2_ref VIN_REF VREF2 REF2 VSS bt2_reference
+xbt2_amp VDD VSS REF2 VG2 BT2 IB_BT2 shaper_amp
+xbt2_net BT1 VG2 BT2 VSS bt2_network
+xfilter BT2 SLOW_OUT VSS output_filter
+
+.ends slow_shaper

@@ -1,0 +1,60 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from
+schematic simulations in ngspice unless an entry says otherwise.
+
+## Slow shaper
+
+**The planned bt2 reference cannot hold SLOW_OUT above ground.** bt1 rests at VIN_REF, so with
+VREF2 on the non-inverting input of bt2 the 0.18 V across R6 pulls SLOW_OUT 0.18 G2 below VREF2,
+about 0.3 V below ground. The non-inverting input now takes a divider between VIN_REF and VREF2
+with the section's own ratio (RB/RA = G2), so SLOW_OUT rests at VREF2. The divider draws 0.12 uA
+and is filtered by 20 pF.
+
+**A pMOS input pair does not take 0.70 V of common mode at 1.08 V, ss, -20 C.** Its source-gate
+voltage alone was 0.52 V, which left no headroom for the tail. shaper_amp uses an nMOS pair, whose
+lowest common mode (with the bt2 divider) is about 0.38 V at the fast corner.
+
+**The bridged-T resistors were too noisy.** With R = 100 kOhm, R6 of bt1 alone gave about 300 e-
+rms, because every source after the differentiator sees the DC gain of both bridged-T sections.
+Scaling every resistor down by 4 still left 551 e- for the slow path. The resistors are now scaled
+by 8 (bt1) and 4 (bt2), with the capacitors scaled up by the same factors, and the gain moves
+forward to 3.0 mV/fC at DIFF, G1 = 3.2 and G2 = 1.76. That keeps 5.0 mV/fC at SLOW_OUT within the
+swing limits of DIFF and bt1.
+
+**bt2 passed its own amplifier noise up to its loop bandwidth.** That is about 20 MHz and cost
+about 160 e-. A 4 kOhm, 10 pF filter outside the loop cuts it at 4 MHz. A 1 pF load moves that
+pole by about 10%.
+
+**Finite amplifier bandwidth lengthened the peaking time by 3 to 9%.** With 50 MHz of gain-bandwidth
+and the output filter the typical peaking time was 432 ns. tau_n is pre-compensated to 241.8 ns
+and G2 raised by 5% to restore the gain.
+
+**The first shaper_amp missed its phase margin and noise.** The cascode bias diodes put the pMOS
+cascode gate at 0.12 V, the folding sources dominated the noise and the differentiator loop had
+50 degrees. The bias diodes were resized, the folding sources moved to L = 4 um, the input pair to
+40/2 um and the cascodes to L = 1 um (which also halves the systematic offset), with 1.3 pF and
+5 kOhm of Miller compensation.
+
+## Fast shaper
+
+**The folded-cascode bias left no output swing.** The first pMOS cascode gate diode (0.5/2 um) put
+VCP at 0.09 V, so the folding sources had 0.47 V across them. A 1.5/1 um diode brings the folding
+nodes to 0.18 to 0.22 V below VDD.
+
+**fast_amp had 47 degrees of phase margin without its load.** The crossing at 500 MHz sat close to
+the folding and mirror poles. 0.15 pF at the output gives 70 to 75 degrees unloaded, and 0.3 pF
+would have added about 2 ns of peaking time for nothing.
+
+**rppd lengths from the sheet resistance alone came out 2% low.** The lengths are computed with
+about 258 Ohm/sq and 70 Ohm for the two heads.
+
+## Injection
+
+**An nMOS-only top-plate switch is off at the slow corner.** At ss, -20 C and 1.08 V with IN at
+0.70 V it measured 640 MOhm because of body effect. Both top-plate switches are transmission gates
+whose pMOS well sits on VPARK, so no VDD well touches IN.
+
+**Equal switch gates left a charge error.** Equal 0.3 um gates injected -0.03 to -0.07 fC, with
+the nMOS dominating. A 0.37 um pMOS balances the switch charge within 0.015 fC at all three
+corners.
