@@ -1,0 +1,51 @@
+PUDEX CSA loop gain, main loop broken between FB and IN
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* bias and amplifier
+xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
+cdet IN VSS 2p
+xcsa VDD VSS IN FB OUT POR VFB VWELL BOOSTN CASN BOOSTP CASP IB_CSA csa
+vjoinn CASN BOOSTN 0
+vjoinp CASP BOOSTP 0
+
+* channel loads
+xpz OUT PZ VFB VWELL VSS pzc
+xslow VDD VSS PZ VIN_REF VREF2 IB_DIFF IB_BT1 IB_BT2 SLOW_OUT slow_shaper
+xfast VDD VSS OUT VIN_REF IB_FAST FAST_OUT fast_shaper
+cslow SLOW_OUT VSS 1p
+cfast FAST_OUT VSS 0.2p
+.include spice/slow_shaper.spice
+.include spice/fast_shaper.spice
+
+* Tian's two injections: series voltage, then shunt current
+vinj IN FB dc 0 ac 1
+iinj VSS IN dc 0 ac 0
+
+* A failed operating point falls back to a transient op, which leaves POR high and the
+* boosters dead, so the post-processing refuses such a run. Do not add rshunt: 1 pS already
+* upsets the quasi-floating gates.
+.option itl1=500
+
+* Starting guesses only. The quasi-floating gates and the 24 MOhm feedback leave Newton
+* without a gradient from a cold start, so the operating point is seeded near its solution.
+.nodeset v(xbias.NA)=0.57 v(xbias.NB)=0.35 v(IB_CSA)=0.5 v(xbias.IBR)=0.5 v(xcsa.VBPF)=0.5 v(xcsa.VBP4)=0.6 v(xcsa.VBP4F)=0.6
+.nodeset v(VIN_REF)=0.57 v(VPARK)=0.57 v(VWELL)=0.57 v(VFB)=0.24 v(POR)=0 v(xbias.PC)=1.0
+.nodeset v(IN)=0.57 v(FB)=0.57 v(OUT)=0.57 v(BOOSTN)=0.65 v(CASN)=0.65 v(BOOSTP)=0.45 v(CASP)=0.45
+.nodeset v(xcsa.G5)=0.65 v(xcsa.G6)=0.45 v(xcsa.SP)=0.45 v(xcsa.D1)=0.16 v(xcsa.S3)=0.93 v(xcsa.SPL)=0.77
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(IN) v(FB) i(vinj)
+ac dec 20 1 10G
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 20 1 10G
+let tv = -ac1.v(FB)/ac1.v(IN)
+let ti = ac2.i(vinj)/(1 - ac2.i(vinj))
+let loop_gain = (tv*ti - 1)/(2 + tv + ti)
+wrdata loop.txt loop_gain
+.endc
+.end
