@@ -10,16 +10,20 @@ xidle vdd vinjh vinjl inj park testmode_idle
 xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
 
 .control
+* Newton alone does not find the operating point at every corner, so a 400 us power-up
+* transient stands in for it, long enough for POR to release and the boosters to settle.
+optran 0 0 0 100n 400u 0
 set wr_singlescale
 set wr_vecnames
-save slow_out v.xdetector.vcurrent#branch
+save slow_out v.xdetector.vcurrent#branch xtb.xdut.por
 foreach charge 10f 20f 30f 40f 50f 60f 70f
   alterparam qdet = $charge
   reset
   tran 0.5n 4u 0 5n
   let slow = v(slow_out)
   let idet = i(v.xdetector.vcurrent)
-  wrdata linearity_{$charge}.txt slow idet
+  let por = v(xtb.xdut.por)
+  wrdata linearity_{$charge}.txt slow idet por
 end
 .endc
 

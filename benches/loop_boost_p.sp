@@ -22,9 +22,7 @@ cfast FAST_OUT VSS 0.2p
 vinj CASP BOOSTP dc 0 ac 1
 iinj VSS CASP dc 0 ac 0
 
-* A failed operating point falls back to a transient op, which leaves POR high and the
-* boosters dead, so the post-processing refuses such a run. Do not add rshunt: 1 pS already
-* upsets the quasi-floating gates.
+* Do not add rshunt: 1 pS already upsets the quasi-floating gates.
 .option itl1=500
 
 * Starting guesses only. The quasi-floating gates and the 24 MOhm feedback leave Newton
@@ -35,6 +33,9 @@ iinj VSS CASP dc 0 ac 0
 .nodeset v(xcsa.G5)=0.65 v(xcsa.G6)=0.45 v(xcsa.SP)=0.45 v(xcsa.D1)=0.16 v(xcsa.S3)=0.93 v(xcsa.SPL)=0.77
 
 .control
+* Newton alone does not find the operating point at every corner, so a 400 us power-up
+* transient stands in for it, long enough for POR to release and the boosters to settle.
+optran 0 0 0 100n 400u 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -33,6 +33,9 @@ xfilter BT2 SLOW_OUT VSS output_filter
 cload SLOW_OUT VSS 1p
 
 .control
+* Newton alone does not find the operating point at every corner, so a 400 us power-up
+* transient stands in for it, long enough for POR to release and the boosters to settle.
+optran 0 0 0 100n 400u 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -9,6 +9,9 @@ xidle vdd vinjh vinjl inj park testmode_idle
 xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
 
 .control
+* Newton alone does not find the operating point at every corner, so a 400 us power-up
+* transient stands in for it, long enough for POR to release and the boosters to settle.
+optran 0 0 0 100n 400u 0
 set wr_singlescale
 set wr_vecnames
 save vdd vsupply#branch

@@ -9,13 +9,17 @@ xidle vdd vinjh vinjl inj park testmode_idle
 xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
 
 .control
+* Newton alone does not find the operating point at every corner, so a 400 us power-up
+* transient stands in for it, long enough for POR to release and the boosters to settle.
+optran 0 0 0 100n 400u 0
 set wr_singlescale
 set wr_vecnames
-save slow_out v.xdetector.vcurrent#branch
+save slow_out v.xdetector.vcurrent#branch xtb.xdut.por
 tran 0.5n 30u 0 5n
 let slow = v(slow_out)
 let idet = i(v.xdetector.vcurrent)
-wrdata pulse.txt slow idet
+let por = v(xtb.xdut.por)
+wrdata pulse.txt slow idet por
 .endc
 
 .end

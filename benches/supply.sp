@@ -9,9 +9,12 @@ xidle vdd vinjh vinjl inj park testmode_idle
 xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
 
 .control
+* Newton alone does not find the operating point at every corner, so a 400 us power-up
+* transient stands in for it, long enough for POR to release and the boosters to settle.
+optran 0 0 0 100n 400u 0
 set wr_singlescale
 set wr_vecnames
-save slow_out vdd v.xdetector.vcurrent#branch
+save slow_out vdd v.xdetector.vcurrent#branch xtb.xdut.por
 
 * the sweep holds 0.1, 0.3, 0.58, 0.7, 0.85, 1.5 and 5 MHz within 0.6%
 ac dec 200 100k 5meg
@@ -22,7 +25,8 @@ wrdata supply.txt slow vdd
 tran 0.5n 4u 0 5n
 let slow = v(slow_out)
 let idet = i(v.xdetector.vcurrent)
-wrdata pulse.txt slow idet
+let por = v(xtb.xdut.por)
+wrdata pulse.txt slow idet por
 .endc
 
 .end

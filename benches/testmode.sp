@@ -27,6 +27,9 @@ xcinj cplus 0 cap_cmim w=8.11e-6 l=8.11e-6
 vcinj cplus 0 dc 0 ac 1
 
 .control
+* Newton alone does not find the operating point at every corner, so a 400 us power-up
+* transient stands in for it, long enough for POR to release and the boosters to settle.
+optran 0 0 0 100n 400u 0
 set wr_singlescale
 set wr_vecnames
 
@@ -35,7 +38,7 @@ let cinj = abs(i(vcinj)) / (2 * pi * 1meg)
 print cinj
 set cinj = "$&cinj"
 
-save slow_out inj vdd v.xdetector.vcurrent#branch
+save slow_out inj vdd v.xdetector.vcurrent#branch xtb.xdut.por
 foreach charge 10 40
   let step = $charge / 100
   alterparam step = $&step
@@ -47,7 +50,8 @@ foreach charge 10 40
   tran 0.5n 5u 0 5n
   let slow = v(slow_out)
   let idet = i(v.xdetector.vcurrent)
-  wrdata det_{$charge}fc.txt slow idet
+  let por = v(xtb.xdut.por)
+  wrdata det_{$charge}fc.txt slow idet por
 
   alterparam qdet = 0
   alterparam first = 1

@@ -11,6 +11,7 @@ from pudex import measure
 from pudex.measure import MeasureError, column, read_table
 
 SUPPLY_SINE = 0.010
+POR_RELEASED = 0.2
 PSR_BAND = (100e3, 5e6)
 CSA_GAIN_AT = 100e3
 
@@ -43,6 +44,8 @@ def detector_pulse(folder, name, signal="slow"):
     time = column(table, "time", path)
     current = column(table, "idet", path)
     start = pulse_start(time, current)
+    if np.max(column(table, "por", path)[time >= start - 0.5e-6]) > POR_RELEASED:
+        raise MeasureError(f"{path}: POR still asserted at the pulse, so the boosters are held in reset")
     return table, path, time, start, column(table, signal, path), pulse_charge(time, current)
 
 

@@ -31,10 +31,11 @@ def shaped(time, start, height, tau=100e-9, order=4):
     return height * (x / order) ** order * np.exp(order - x)
 
 
-def pulse_file(path, start=2e-6, charge=40e-15, gain=5e12, baseline=0.4, length=6e-6):
+def pulse_file(path, start=2e-6, charge=40e-15, gain=5e12, baseline=0.4, length=6e-6, por=0.0):
     time = grid(length, start)
     write(path, {"time": time, "slow": baseline + shaped(time, start, gain * charge),
-                 "fast": 0.6 + shaped(time, start, 1e12 * charge, tau=7.5e-9), "idet": detector(time, start, charge)})
+                 "fast": 0.6 + shaped(time, start, 1e12 * charge, tau=7.5e-9), "idet": detector(time, start, charge),
+                 "por": por * np.ones_like(time)})
 
 
 def test_channel_reads_the_slow_peak(tmp_path):
@@ -42,6 +43,12 @@ def test_channel_reads_the_slow_peak(tmp_path):
     figures = post.channel(tmp_path)
     assert figures["slow_peak_mv"] == pytest.approx(200, rel=1e-3)
     assert figures["fast_peak_mv"] == pytest.approx(40, rel=1e-3)
+
+
+def test_pulse_with_por_asserted_is_refused(tmp_path):
+    pulse_file(tmp_path / "pulse.txt", por=1.2)
+    with pytest.raises(post.MeasureError, match="POR"):
+        post.channel(tmp_path)
 
 
 def test_pulse_peaking_time(tmp_path):
@@ -56,7 +63,8 @@ def test_linearity_of_a_compressing_channel(tmp_path):
         time = grid(3e-6, 1e-6)
         peak = 5e12 * charge - 6e24 * charge ** 2
         write(tmp_path / f"linearity_{index}.txt", {"time": time, "slow": 0.4 + shaped(time, 1e-6, peak),
-                                                    "idet": detector(time, 1e-6, charge)})
+                                                    "idet": detector(time, 1e-6, charge),
+                                                    "por": np.zeros_like(time)})
     peaks = 5e12 * charges - 6e24 * charges ** 2
     slope, offset = np.polyfit(charges, peaks, 1)
     expected = np.max(np.abs(peaks - slope * charges - offset)) / (slope * charges[-1] + offset) * 100
@@ -95,7 +103,7 @@ def make_testmode_files(folder, single_gain, second_gain, step="q40.txt"):
     time = grid(5e-6, start)
     vdd = np.full_like(time, 1.2)
     write(folder / f"det_{step}", {"time": time, "slow": 0.4 + shaped(time, start, 5e12 * charge),
-                                   "idet": detector(time, start, charge)})
+                                   "idet": detector(time, start, charge), "por": np.zeros_like(time)})
     inj_one = np.where((time >= start) & (time < start + 50e-9), 1.2, 0)
     inj_two = inj_one + np.where((time >= start + 100e-9) & (time < start + 150e-9), 1.2, 0)
     first = shaped(time, start, single_gain * 5e12 * charge)
