@@ -33,9 +33,10 @@ iinj VSS IN dc 0 ac 0
 .nodeset v(xcsa.G5)=0.65 v(xcsa.G6)=0.45 v(xcsa.SP)=0.45 v(xcsa.D1)=0.16 v(xcsa.S3)=0.93 v(xcsa.SPL)=0.77
 
 .control
-* Newton alone does not find the operating point at every corner, so a 400 us power-up
-* transient stands in for it, long enough for POR to release and the boosters to settle.
-optran 0 0 0 100n 400u 0
+* Newton finds no operating point at some corners, and at the slow one it can land on a state
+* with POR asserted, so a 300 us power-up transient stands in for it. POR releases within
+* 110 us at every corner.
+optran 0 0 0 50n 300u 20u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -12,9 +12,10 @@ xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
 itest 0 in dc 0 ac 1
 
 .control
-* Newton alone does not find the operating point at every corner, so a 400 us power-up
-* transient stands in for it, long enough for POR to release and the boosters to settle.
-optran 0 0 0 100n 400u 0
+* Newton finds no operating point at some corners, and at the slow one it can land on a state
+* with POR asserted, so a 300 us power-up transient stands in for it. POR releases within
+* 110 us at every corner.
+optran 0 0 0 50n 300u 20u
 set wr_singlescale
 set wr_vecnames
 noise v(slow_out) itest dec 20 100 100meg

@@ -74,3 +74,55 @@ Plan review
      - minor
      - R_F = 24 MOhm and both lines added, 245 e- in all.
      - ``noise`` bench, rows ``enc`` and ``enc_stretch``
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With 100 kOhm bridged-T resistors, R6 of bt1 alone adds about 300 e- rms, because every source
+       after the differentiator sees the DC gain of both sections.
+     - serious
+     - Bridged-T resistors scaled down by 8 (bt1) and 4 (bt2) with the capacitors scaled up, and gain
+       moved forward to the differentiator (3.0 mV/fC at DIFF, G1 = 3.2, G2 = 1.76).
+     - ``noise`` bench, rows ``enc`` and ``enc_stretch``
+   * - S2
+     - A 10 fC injection repeated in the pattern 1100 carries the VPARK error of the second top-plate
+       move, and a bench with one 40 fC injection never sees it.
+     - serious
+     - The bench measures 10 and 40 fC, single and the second injection of 1100 at 10 MHz (less the
+       single run). It shows the case: the replica VPARK sits 4 mV from IN at tt and its mismatch
+       reaches 21% at 10 fC. Still open.
+     - ``testmode`` bench, rows ``test_charge`` and ``test_charge_mismatch``
+   * - S3
+     - Boosters held in reset leave a plain cascode that passes every locked row.
+     - serious
+     - Rows on each booster's in-band loop gain (at least 15 dB) and its low-frequency corner (0.5 to
+       5 kHz), and every pulse measurement refuses a run with POR asserted. The CSA loop gain at
+       100 kHz is printed. A 60 dB bound there was not adopted, because with 8.8 pF on CSA_OUT the
+       loop gain is held near g_m1 beta/(2 pi f C_L), about 50 dB, with or without boosting.
+     - ``loop_boost_n`` and ``loop_boost_p`` benches, rows ``boost_n_gain``, ``boost_p_gain``,
+       ``boost_n_corner``, ``boost_p_corner``
+   * - S4
+     - INL and ENC are specified on the extracted amplifier, but a configuration of kind models would
+       judge them on the schematic.
+     - serious
+     - The linearity and noise measurements print ``inl_pct`` and ``enc_e`` only when the simulated
+       CSA is an extraction, and the schematic figures under other names. Both rows stay open until the
+       CSA is drawn.
+     - ``linearity`` and ``noise`` benches, rows ``inl`` and ``enc``
+   * - S5
+     - The injection switch on IN couples supply ripple and adds leakage noise, but the supply and
+       noise benches would leave it out.
+     - minor
+     - Every channel bench holds the whole channel, with the injection cell parked and its PARK pin
+       driven from the same VDD.
+     - ``supply`` and ``noise`` benches

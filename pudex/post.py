@@ -16,6 +16,29 @@ PSR_BAND = (100e3, 5e6)
 CSA_GAIN_AT = 100e3
 
 
+def extracted(folder, cell="csa"):
+    """Whether the run simulated the cell's extracted layout rather than its schematic.
+
+    Magic writes wiring capacitance as plain C elements, while the schematic netlist holds only
+    kit capacitors, which are subcircuit instances.
+    """
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise MeasureError(f"missing cell netlist {path}")
+    body, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            break
+        elif inside:
+            body.append(line)
+    if not inside:
+        raise MeasureError(f"{path}: no subcircuit {cell}")
+    return any(line[:1] in "Cc" for line in body)
+
+
 def load(folder, name):
     path = Path(folder) / name
     return read_table(path), path
@@ -81,7 +104,9 @@ def linearity(folder):
         peaks.append(measure.pulse_peak(time, slow, start)[0])
     order = np.argsort(charges)
     charges, peaks = np.array(charges)[order], np.array(peaks)[order]
-    return {"inl_pct": measure.inl_pct(charges, peaks),
+    # the specification holds INL to the extracted amplifier, so a schematic run gets another name
+    name = "inl_pct" if extracted(folder) else "inl_schematic_pct"
+    return {name: measure.inl_pct(charges, peaks),
             "gain_mv_per_fc": float(np.polyfit(charges * 1e15, peaks * 1e3, 1)[0])}
 
 
@@ -96,7 +121,9 @@ def noise(folder):
     table, path = load(folder, "noise.txt")
     frequency = column(table, "frequency", path)
     density = np.abs(column(table, "onoise_spectrum", path))
-    return {"enc_e": measure.enc_electrons(frequency, density, gain_v_per_c(folder))}
+    # ENC is specified on the extracted amplifier, so a schematic run gets another name
+    name = "enc_e" if extracted(folder) else "enc_schematic_e"
+    return {name: measure.enc_electrons(frequency, density, gain_v_per_c(folder))}
 
 
 def supply(folder):

@@ -57,6 +57,7 @@ def test_pulse_peaking_time(tmp_path):
 
 
 def test_linearity_of_a_compressing_channel(tmp_path):
+    (tmp_path / "cells.spice").write_text(EXTRACTED_CSA)
     charges = np.arange(10, 71, 10) * 1e-15
     # peaks of 5 mV/fC less a square term, so the line deviates by a known amount
     for index, charge in enumerate(charges):
@@ -72,12 +73,34 @@ def test_linearity_of_a_compressing_channel(tmp_path):
     assert expected > 0.5
 
 
-def test_noise_of_white_density(tmp_path):
+SCHEMATIC_CSA = """* csa
+.subckt csa VDD VSS IN OUT
+XM1 D1 IN VSS VSS sg13_lv_nmos w=80u l=0.15u ng=80 m=1
+XCF IN OUT cap_cmim w=18.2u l=18.2u m=1
+.ends csa
+"""
+EXTRACTED_CSA = SCHEMATIC_CSA.replace("XCF", "C0 IN VSS 3.2f\nXCF")
+
+
+@pytest.mark.parametrize("netlist, name", [(SCHEMATIC_CSA, "enc_schematic_e"), (EXTRACTED_CSA, "enc_e")])
+def test_noise_of_white_density(tmp_path, netlist, name):
+    (tmp_path / "cells.spice").write_text(netlist)
     pulse_file(tmp_path / "pulse.txt")
     frequency = np.linspace(1e3, 1e7 + 1e3, 1001)
     write(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)})
     enc = 100e-9 * math.sqrt(1e7) / 5e12 / 1.602176634e-19
-    assert post.noise(tmp_path)["enc_e"] == pytest.approx(enc, rel=2e-3)
+    assert post.noise(tmp_path) == {name: pytest.approx(enc, rel=2e-3)}
+
+
+def test_a_missing_cell_netlist_is_an_error(tmp_path):
+    with pytest.raises(post.MeasureError, match="cell netlist"):
+        post.extracted(tmp_path)
+
+
+def test_a_netlist_without_the_csa_is_an_error(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CSA.replace("csa", "other"))
+    with pytest.raises(post.MeasureError, match="no subcircuit"):
+        post.extracted(tmp_path)
 
 
 @pytest.mark.parametrize("worst", [0, -1])

@@ -3,6 +3,55 @@
 Each entry is a failure met while designing, with its cause and the fix. Figures come from
 schematic simulations in ngspice unless an entry says otherwise.
 
+## Charge amplifier and bias
+
+**M1 cannot give both IN at 0.45 V at ff, 85 C and 15 mS.** The operating point of M1 alone at
+1 mA and 0.15 V of drain voltage was run before anything else was sized. At L = 0.5 um IN fell to
+0.40 V at the fast corner. A short channel raises V_GS through the halo implant, but 100/0.15 um
+gives 0.441 V at fast and 150/0.2 um gives 0.372 V. We chose 80/0.15 um, which keeps IN at
+0.534 V at fast and 0.615 V at slow, and accept g_m1 of 11.1 mS at tt (8.7 mS at slow, 13.6 mS at
+fast) instead of 15 mS.
+
+**The drain of M1 spread over 0.04 to 0.21 V across corners.** The n booster input device (first
+0.7/1.5 um) and M2 had different temperature coefficients. With the booster input at 0.15/0.15 um
+it tracks M2, and the drain of M1 stays at 0.16 to 0.18 V.
+
+**The booster corners sat at 50 to 140 kHz.** The pseudo-resistor from booster gate to output is
+seen divided by the booster's own gain (Miller). The fix is a 500 fF coupling capacitor, four
+0.15/20 um pseudo-resistor devices in series and 6 nA replicas, which put the corners at 0.5 to
+5 kHz.
+
+**The pseudo-resistor bias collapsed at ss.** The narrow trickle devices had other finger widths
+than their diodes. Finger-matched dividers by 20 and replicas fixed it.
+
+**The p booster gate stuck 60 to 110 mV off its output at the fast corner.** 44 pA of gate
+leakage from a 2 um^2 input device and well leakage from pMOS reset switches flowed through the
+pseudo-resistor. The input device is now 0.5/0.2 um, the pseudo-resistor is n-type and the reset
+switch on that side is an nMOS alone.
+
+**The nMOS reset switch stayed open at the slow corner.** Its V_GS was only 0.38 V, so it became a
+transmission gate.
+
+**POR released after 9 us, before the CSA had settled.** BOOSTN then sat at 1 V for milliseconds.
+The POR charging current is now 12 nA, which gives a pulse of 41 to 107 us over the corners.
+
+**VIN_REF sat 20 to 30 mV off IN.** The replica current followed the reference core while M1
+followed the splitter mirror. The replica legs now copy the cascoded IB_CSA and splitter path,
+which leaves 2 to 6 mV.
+
+**The splitter carried the reference noise into the input.** The splitter mirrors IB_CSA by 42.5,
+so the noise of the constant-gm core dominated ENC (1040 e- at tt). RC filters to VDD on the
+splitter and M4 gates brought the whole-channel figure to 613 e- at tt.
+
+## Simulation
+
+**Newton does not find the operating point of the channel at the slow corner.** The nano-ampere
+replica and pseudo-resistor currents leave gmin and source stepping without a solution, and
+ngspice then falls back to a short transient op that leaves POR high and the boosters in reset.
+Every bench with an operating point now runs `optran` with a 400 us power-up transient, which
+releases POR at every corner, and the measurements refuse a pulse taken while POR is asserted.
+A tight abstol (1e-14) made source stepping fail at the typical corner as well, so it is not used.
+
 ## Slow shaper
 
 **The planned bt2 reference cannot hold SLOW_OUT above ground.** bt1 rests at VIN_REF, so with
