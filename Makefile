@@ -8,9 +8,16 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test pytest signoff clean
+.PHONY: all deps netlist sim test pytest signoff clean
 
 all: netlist
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -21,13 +28,13 @@ build/netlist/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-sim: netlist
+sim: deps netlist
 	signoff sim signoff/pudex.toml channel --corner tt
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: deps netlist
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \

@@ -33,7 +33,8 @@ set wr_singlescale
 set wr_vecnames
 save vib_csa#branch vib_diff#branch vib_bt1#branch vib_bt2#branch vib_fast#branch
 + xcsa.d1 xcsa.s3 xcsa.g5 xcsa.g6 csa_out boost_n boost_p
-tran 20n 2m 0 2u uic
+* A step of 2 us stops with "timestep too small" on VDD where POR releases at the slow corner.
+tran 20n 2m 0 0.2u uic
 let ib_csa = i(vib_csa)
 let ib_diff = i(vib_diff)
 let ib_bt1 = i(vib_bt1)

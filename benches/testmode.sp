@@ -22,9 +22,10 @@ vpark park 0 pwl(0 {vdd} {tlead} {vdd} {tlead+edge} {(1-first)*vdd} {tfire+cycle
 + {tfire+cycle/2+edge} {vdd} {tfire+cycle} {vdd} {tfire+cycle+edge} {(1-second)*vdd}
 + {tfire+1.5*cycle} {(1-second)*vdd} {tfire+1.5*cycle+edge} {vdd})
 
-* copy of C_INJ for the corner's capacitance
+* copy of C_INJ for the corner's capacitance, ramped by 50 mV so that its voltage coefficient
+* stays out and its current is steady enough to integrate
 xcinj cplus 0 cap_cmim w=8.11e-6 l=8.11e-6
-vcinj cplus 0 dc 0 ac 1
+vcinj cplus 0 pwl(0 0 0.5u 0 0.6u 0.05)
 
 .control
 * Newton finds no operating point at some corners, and at the slow one it can land on a state
@@ -34,19 +35,26 @@ optran 0 0 0 50n 300u 20u
 set wr_singlescale
 set wr_vecnames
 
-ac lin 1 1meg 1meg
-let cinj = abs(i(vcinj)) / (2 * pi * 1meg)
-print cinj
-set cinj = "$&cinj"
-
-save slow_out inj vdd v.xdetector.vcurrent#branch xtb.xdut.por
+save slow_out inj vdd v.xdetector.vcurrent#branch xtb.xdut.por vcinj#branch
 foreach charge 10 40
   let step = $charge / 100
   alterparam step = $&step
-  let qcorner = $cinj * $charge / 100
+  alterparam qdet = 0
+  alterparam first = 1
+  alterparam second = 0
+  reset
+  tran 0.5n 5u 0 5n
+  let slow = v(slow_out)
+  let inj = v(inj)
+  let vdd = v(vdd)
+  wrdata single_{$charge}fc.txt slow inj vdd
+
+  * the detector carries C_INJ of this corner times the step
+  meas tran qcap integ i(vcinj) from=0.4u to=1u
+  let qcorner = abs(qcap) / 0.05 * $charge / 100
+  print qcorner
   alterparam qdet = $&qcorner
   alterparam first = 0
-  alterparam second = 0
   reset
   tran 0.5n 5u 0 5n
   let slow = v(slow_out)
@@ -56,13 +64,6 @@ foreach charge 10 40
 
   alterparam qdet = 0
   alterparam first = 1
-  reset
-  tran 0.5n 5u 0 5n
-  let slow = v(slow_out)
-  let inj = v(inj)
-  let vdd = v(vdd)
-  wrdata single_{$charge}fc.txt slow inj vdd
-
   alterparam second = 1
   reset
   tran 0.5n 5u 0 5n

@@ -192,3 +192,9 @@ def test_no_folder_is_an_error(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         post.main(["pulse"])
+
+
+def test_plot_of_an_empty_folder_fails(tmp_path, capsys):
+    from pudex import plots
+    assert plots.main([str(tmp_path), str(tmp_path / "out.png"), "--title", "none"]) == 1
+    assert not (tmp_path / "out.png").exists()

@@ -73,7 +73,7 @@ C {lab_pin.sym} 2720 0 0 0 {name=l38 lab=VSS}
 T {cascode gate diode} 2740 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPCN l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l39 lab=VDD}
-C {lab_pin.sym} -20 300 0 0 {name=l40 lab=NA}
+C {lab_pin.sym} -20 300 0 0 {name=l40 lab=NAF}
 C {lab_pin.sym} 20 330 0 0 {name=l41 lab=VCNR}
 C {lab_pin.sym} 20 300 0 0 {name=l42 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MN5R l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 620 300 0 0 {name=l50 lab=VSS}
 T {IB_CSA, 2 units} 640 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MSCSA1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l51 lab=KCSA1}
-C {lab_pin.sym} 880 300 0 0 {name=l52 lab=NB}
+C {lab_pin.sym} 880 300 0 0 {name=l52 lab=NBF}
 C {lab_pin.sym} 920 330 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 920 300 0 0 {name=l54 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MKCSA2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1220 330 0 0 {name=l57 lab=KCSA2}
 C {lab_pin.sym} 1220 300 0 0 {name=l58 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MSCSA2 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l59 lab=KCSA2}
-C {lab_pin.sym} 1480 300 0 0 {name=l60 lab=NB}
+C {lab_pin.sym} 1480 300 0 0 {name=l60 lab=NBF}
 C {lab_pin.sym} 1520 330 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1520 300 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MKR l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1820 300 0 0 {name=l66 lab=VSS}
 T {copy of the IB_CSA path at half size} 1840 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MSR l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l67 lab=KR}
-C {lab_pin.sym} 2080 300 0 0 {name=l68 lab=NB}
+C {lab_pin.sym} 2080 300 0 0 {name=l68 lab=NBF}
 C {lab_pin.sym} 2120 330 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 2120 300 0 0 {name=l70 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MKRC l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 2420 330 0 0 {name=l73 lab=KRC}
 C {lab_pin.sym} 2420 300 0 0 {name=l74 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=MSRC l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 270 0 0 {name=l75 lab=KRC}
-C {lab_pin.sym} 2680 300 0 0 {name=l76 lab=NB}
+C {lab_pin.sym} 2680 300 0 0 {name=l76 lab=NBF}
 C {lab_pin.sym} 2720 330 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 2720 300 0 0 {name=l78 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPDR l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 920 630 0 0 {name=l93 lab=KDIFF}
 C {lab_pin.sym} 920 600 0 0 {name=l94 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MSDIFF l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l95 lab=KDIFF}
-C {lab_pin.sym} 1180 600 0 0 {name=l96 lab=NB}
+C {lab_pin.sym} 1180 600 0 0 {name=l96 lab=NBF}
 C {lab_pin.sym} 1220 630 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l98 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MKBT1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1520 630 0 0 {name=l101 lab=KBT1}
 C {lab_pin.sym} 1520 600 0 0 {name=l102 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MSBT1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l103 lab=KBT1}
-C {lab_pin.sym} 1780 600 0 0 {name=l104 lab=NB}
+C {lab_pin.sym} 1780 600 0 0 {name=l104 lab=NBF}
 C {lab_pin.sym} 1820 630 0 0 {name=l105 lab=VSS}
 C {lab_pin.sym} 1820 600 0 0 {name=l106 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MKBT2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 2120 630 0 0 {name=l109 lab=KBT2}
 C {lab_pin.sym} 2120 600 0 0 {name=l110 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MSBT2 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l111 lab=KBT2}
-C {lab_pin.sym} 2380 600 0 0 {name=l112 lab=NB}
+C {lab_pin.sym} 2380 600 0 0 {name=l112 lab=NBF}
 C {lab_pin.sym} 2420 630 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 2420 600 0 0 {name=l114 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 600 0 0 {name=MKFAST l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -178,35 +178,35 @@ C {lab_pin.sym} 2720 630 0 0 {name=l117 lab=KFAST}
 C {lab_pin.sym} 2720 600 0 0 {name=l118 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MSFAST l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l119 lab=KFAST}
-C {lab_pin.sym} -20 900 0 0 {name=l120 lab=NB}
+C {lab_pin.sym} -20 900 0 0 {name=l120 lab=NBF}
 C {lab_pin.sym} 20 930 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l122 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=MPLA1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l123 lab=VDD}
-C {lab_pin.sym} 280 900 0 0 {name=l124 lab=IBR}
+C {lab_pin.sym} 280 900 0 0 {name=l124 lab=IBRF}
 C {lab_pin.sym} 320 930 0 0 {name=l125 lab=SLA1}
 C {lab_pin.sym} 320 900 0 0 {name=l126 lab=VDD}
-T {VIN_REF, 12.5 uA, copy of an MS1 finger} 340 830 0 0 0.2 0.2 {}
+T {VIN_REF, 4 x 12.5 uA, copies of MS1 fingers} 340 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MPLCA1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l127 lab=SLA1}
 C {lab_pin.sym} 580 900 0 0 {name=l128 lab=VBPCR}
 C {lab_pin.sym} 620 930 0 0 {name=l129 lab=VIN_REF}
 C {lab_pin.sym} 620 900 0 0 {name=l130 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MR2A l=0.15u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MR2A l=0.15u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 870 0 0 {name=l131 lab=VIN_REF}
 C {lab_pin.sym} 880 900 0 0 {name=l132 lab=VCNR}
 C {lab_pin.sym} 920 930 0 0 {name=l133 lab=DRA}
 C {lab_pin.sym} 920 900 0 0 {name=l134 lab=VSS}
-T {copy of M2} 940 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MR1A l=0.15u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of M2, 4 fingers} 940 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MR1A l=0.15u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l135 lab=DRA}
 C {lab_pin.sym} 1180 900 0 0 {name=l136 lab=VIN_REF}
 C {lab_pin.sym} 1220 930 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 1220 900 0 0 {name=l138 lab=VSS}
-T {copy of M1} 1240 830 0 0 0.2 0.2 {}
+T {copy of M1, 4 fingers, quieter reference} 1240 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=MPLP1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l139 lab=VDD}
-C {lab_pin.sym} 1480 900 0 0 {name=l140 lab=IBR}
+C {lab_pin.sym} 1480 900 0 0 {name=l140 lab=IBRF}
 C {lab_pin.sym} 1520 930 0 0 {name=l141 lab=SLP1}
 C {lab_pin.sym} 1520 900 0 0 {name=l142 lab=VDD}
 T {VPARK, 50 uA, 0.5 mS} 1540 830 0 0 0.2 0.2 {}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1820 930 0 0 {name=l145 lab=VPARK}
 C {lab_pin.sym} 1820 900 0 0 {name=l146 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 900 0 0 {name=MPLP2 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 0 {name=l147 lab=VDD}
-C {lab_pin.sym} 2080 900 0 0 {name=l148 lab=IBR}
+C {lab_pin.sym} 2080 900 0 0 {name=l148 lab=IBRF}
 C {lab_pin.sym} 2120 930 0 0 {name=l149 lab=SLP2}
 C {lab_pin.sym} 2120 900 0 0 {name=l150 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=MPLCP2 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 2420 930 0 0 {name=l153 lab=VPARK}
 C {lab_pin.sym} 2420 900 0 0 {name=l154 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MPLP3 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 870 0 0 {name=l155 lab=VDD}
-C {lab_pin.sym} 2680 900 0 0 {name=l156 lab=IBR}
+C {lab_pin.sym} 2680 900 0 0 {name=l156 lab=IBRF}
 C {lab_pin.sym} 2720 930 0 0 {name=l157 lab=SLP3}
 C {lab_pin.sym} 2720 900 0 0 {name=l158 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPLCP3 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 20 1230 0 0 {name=l161 lab=VPARK}
 C {lab_pin.sym} 20 1200 0 0 {name=l162 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MPLP4 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 0 {name=l163 lab=VDD}
-C {lab_pin.sym} 280 1200 0 0 {name=l164 lab=IBR}
+C {lab_pin.sym} 280 1200 0 0 {name=l164 lab=IBRF}
 C {lab_pin.sym} 320 1230 0 0 {name=l165 lab=SLP4}
 C {lab_pin.sym} 320 1200 0 0 {name=l166 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MPLCP4 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 1220 1200 0 0 {name=l178 lab=VSS}
 T {copy of M1} 1240 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MPLW1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 0 {name=l179 lab=VDD}
-C {lab_pin.sym} 1480 1200 0 0 {name=l180 lab=IBR}
+C {lab_pin.sym} 1480 1200 0 0 {name=l180 lab=IBRF}
 C {lab_pin.sym} 1520 1230 0 0 {name=l181 lab=SLW1}
 C {lab_pin.sym} 1520 1200 0 0 {name=l182 lab=VDD}
 T {VWELL, 12.5 uA} 1540 1130 0 0 0.2 0.2 {}
@@ -282,39 +282,39 @@ C {lab_pin.sym} 2420 1200 0 0 {name=l194 lab=VSS}
 T {copy of M1} 2440 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1200 0 0 {name=MPLT1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1170 0 0 {name=l195 lab=VDD}
-C {lab_pin.sym} 2680 1200 0 0 {name=l196 lab=IBR}
+C {lab_pin.sym} 2680 1200 0 0 {name=l196 lab=IBRF}
 C {lab_pin.sym} 2720 1230 0 0 {name=l197 lab=SLT1}
 C {lab_pin.sym} 2720 1200 0 0 {name=l198 lab=VDD}
-T {VREF2 leg, 12.5 uA} 2740 1130 0 0 0.2 0.2 {}
+T {VREF2 leg, 4 x 12.5 uA} 2740 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPLCT1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l199 lab=SLT1}
 C {lab_pin.sym} -20 1500 0 0 {name=l200 lab=VBPCR}
 C {lab_pin.sym} 20 1530 0 0 {name=l201 lab=T2}
 C {lab_pin.sym} 20 1500 0 0 {name=l202 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=MR2T l=0.15u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=MR2T l=0.15u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 0 {name=l203 lab=T2}
 C {lab_pin.sym} 280 1500 0 0 {name=l204 lab=VCNR}
 C {lab_pin.sym} 320 1530 0 0 {name=l205 lab=DRT}
 C {lab_pin.sym} 320 1500 0 0 {name=l206 lab=VSS}
-T {copy of M2} 340 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MR1T l=0.15u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of M2, 4 fingers} 340 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MR1T l=0.15u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 0 {name=l207 lab=DRT}
 C {lab_pin.sym} 580 1500 0 0 {name=l208 lab=T2}
 C {lab_pin.sym} 620 1530 0 0 {name=l209 lab=VSS}
 C {lab_pin.sym} 620 1500 0 0 {name=l210 lab=VSS}
-T {copy of M1} 640 1430 0 0 0.2 0.2 {}
+T {copy of M1, 4 fingers, low flicker} 640 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1500 0 0 {name=R2 w=1e-6 l=63u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1470 0 0 {name=l211 lab=T2}
 C {lab_pin.sym} 900 1530 0 0 {name=l212 lab=VREF2}
 T {0.18 V at 10 uA} 940 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MKR2 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MKR2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 0 {name=l213 lab=VREF2}
-C {lab_pin.sym} 1180 1500 0 0 {name=l214 lab=NB}
+C {lab_pin.sym} 1180 1500 0 0 {name=l214 lab=NBF}
 C {lab_pin.sym} 1220 1530 0 0 {name=l215 lab=VSS}
 C {lab_pin.sym} 1220 1500 0 0 {name=l216 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=MPR2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 0 {name=l217 lab=VDD}
-C {lab_pin.sym} 1480 1500 0 0 {name=l218 lab=NA}
+C {lab_pin.sym} 1480 1500 0 0 {name=l218 lab=NAF}
 C {lab_pin.sym} 1520 1530 0 0 {name=l219 lab=T2}
 C {lab_pin.sym} 1520 1500 0 0 {name=l220 lab=VDD}
 T {R2 current} 1540 1430 0 0 0.2 0.2 {}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 20 1800 0 0 {name=l232 lab=VWELL}
 T {copies of M_F as fingers} 40 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=MFA l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 0 {name=l233 lab=VDD}
-C {lab_pin.sym} 280 1800 0 0 {name=l234 lab=NA}
+C {lab_pin.sym} 280 1800 0 0 {name=l234 lab=NAF}
 C {lab_pin.sym} 320 1830 0 0 {name=l235 lab=FA}
 C {lab_pin.sym} 320 1800 0 0 {name=l236 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=MFAD l=1u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -425,3 +425,91 @@ C {sg13g2_pr/cap_cpara.sym} 2100 2100 0 0 {name=CPV model=cparasitic C=20f spice
 C {lab_pin.sym} 2100 2070 0 0 {name=l295 lab=VIN_REF}
 C {lab_pin.sym} 2100 2130 0 0 {name=l296 lab=VSS}
 T {wire} 2140 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RNB w=0.5e-6 l=400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2370 0 0 {name=l297 lab=NB}
+C {lab_pin.sym} 0 2430 0 0 {name=l298 lab=NBF}
+T {NB filter, 207 kOhm and 20 pF, 4 us} 40 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2400 0 0 {name=CNB1 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2370 0 0 {name=l299 lab=NBF}
+C {lab_pin.sym} 300 2430 0 0 {name=l300 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=CNB2 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2370 0 0 {name=l301 lab=NBF}
+C {lab_pin.sym} 600 2430 0 0 {name=l302 lab=VSS}
+C {sg13g2_pr/rppd.sym} 900 2400 0 0 {name=RNA w=0.5e-6 l=400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2370 0 0 {name=l303 lab=NA}
+C {lab_pin.sym} 900 2430 0 0 {name=l304 lab=NAF}
+T {NA filter, returned to VDD} 940 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=CNA1 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2370 0 0 {name=l305 lab=NAF}
+C {lab_pin.sym} 1200 2430 0 0 {name=l306 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1500 2400 0 0 {name=CNA2 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 2370 0 0 {name=l307 lab=NAF}
+C {lab_pin.sym} 1500 2430 0 0 {name=l308 lab=VDD}
+C {sg13g2_pr/rppd.sym} 1800 2400 0 0 {name=RIB w=0.5e-6 l=400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2370 0 0 {name=l309 lab=IBR}
+C {lab_pin.sym} 1800 2430 0 0 {name=l310 lab=IBRF}
+T {reference legs filter, 10 pF to VDD} 1840 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2400 0 0 {name=CIB model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2370 0 0 {name=l311 lab=IBRF}
+C {lab_pin.sym} 2100 2430 0 0 {name=l312 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPLA2 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l313 lab=VDD}
+C {lab_pin.sym} -20 2700 0 0 {name=l314 lab=IBRF}
+C {lab_pin.sym} 20 2730 0 0 {name=l315 lab=SLA2}
+C {lab_pin.sym} 20 2700 0 0 {name=l316 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2700 0 0 {name=MPLCA2 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2670 0 0 {name=l317 lab=SLA2}
+C {lab_pin.sym} 280 2700 0 0 {name=l318 lab=VBPCR}
+C {lab_pin.sym} 320 2730 0 0 {name=l319 lab=VIN_REF}
+C {lab_pin.sym} 320 2700 0 0 {name=l320 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2700 0 0 {name=MPLA3 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2670 0 0 {name=l321 lab=VDD}
+C {lab_pin.sym} 580 2700 0 0 {name=l322 lab=IBRF}
+C {lab_pin.sym} 620 2730 0 0 {name=l323 lab=SLA3}
+C {lab_pin.sym} 620 2700 0 0 {name=l324 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2700 0 0 {name=MPLCA3 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2670 0 0 {name=l325 lab=SLA3}
+C {lab_pin.sym} 880 2700 0 0 {name=l326 lab=VBPCR}
+C {lab_pin.sym} 920 2730 0 0 {name=l327 lab=VIN_REF}
+C {lab_pin.sym} 920 2700 0 0 {name=l328 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=MPLA4 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 0 {name=l329 lab=VDD}
+C {lab_pin.sym} 1180 2700 0 0 {name=l330 lab=IBRF}
+C {lab_pin.sym} 1220 2730 0 0 {name=l331 lab=SLA4}
+C {lab_pin.sym} 1220 2700 0 0 {name=l332 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2700 0 0 {name=MPLCA4 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2670 0 0 {name=l333 lab=SLA4}
+C {lab_pin.sym} 1480 2700 0 0 {name=l334 lab=VBPCR}
+C {lab_pin.sym} 1520 2730 0 0 {name=l335 lab=VIN_REF}
+C {lab_pin.sym} 1520 2700 0 0 {name=l336 lab=VDD}
+T {2 um long for low flicker, VREF2 follows its noise with R2} 1240 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2700 0 0 {name=MPLT2 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2670 0 0 {name=l337 lab=VDD}
+C {lab_pin.sym} 1780 2700 0 0 {name=l338 lab=IBRF}
+C {lab_pin.sym} 1820 2730 0 0 {name=l339 lab=SLT2}
+C {lab_pin.sym} 1820 2700 0 0 {name=l340 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2700 0 0 {name=MPLCT2 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2670 0 0 {name=l341 lab=SLT2}
+C {lab_pin.sym} 2080 2700 0 0 {name=l342 lab=VBPCR}
+C {lab_pin.sym} 2120 2730 0 0 {name=l343 lab=T2}
+C {lab_pin.sym} 2120 2700 0 0 {name=l344 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2700 0 0 {name=MPLT3 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2670 0 0 {name=l345 lab=VDD}
+C {lab_pin.sym} 2380 2700 0 0 {name=l346 lab=IBRF}
+C {lab_pin.sym} 2420 2730 0 0 {name=l347 lab=SLT3}
+C {lab_pin.sym} 2420 2700 0 0 {name=l348 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2700 0 0 {name=MPLCT3 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 2670 0 0 {name=l349 lab=SLT3}
+C {lab_pin.sym} 2680 2700 0 0 {name=l350 lab=VBPCR}
+C {lab_pin.sym} 2720 2730 0 0 {name=l351 lab=T2}
+C {lab_pin.sym} 2720 2700 0 0 {name=l352 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPLT4 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 0 {name=l353 lab=VDD}
+C {lab_pin.sym} -20 3000 0 0 {name=l354 lab=IBRF}
+C {lab_pin.sym} 20 3030 0 0 {name=l355 lab=SLT4}
+C {lab_pin.sym} 20 3000 0 0 {name=l356 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3000 0 0 {name=MPLCT4 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2970 0 0 {name=l357 lab=SLT4}
+C {lab_pin.sym} 280 3000 0 0 {name=l358 lab=VBPCR}
+C {lab_pin.sym} 320 3030 0 0 {name=l359 lab=T2}
+C {lab_pin.sym} 320 3000 0 0 {name=l360 lab=VDD}

@@ -63,21 +63,21 @@ C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=VBPC}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=D1}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VDD}
 T {splitter cascode} 2140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RF1 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RF1 w=0.5e-6 l=1000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l33 lab=IB_CSA}
 C {lab_pin.sym} 2400 30 0 0 {name=l34 lab=VBPF}
-T {filters bias noise off the splitter} 2440 -70 0 0 0.2 0.2 {}
+T {517 kOhm, 5 us with CF1, filters bias noise off the splitter and booster loads} 2440 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 0 0 0 {name=CF1 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -30 0 0 {name=l35 lab=VBPF}
 C {lab_pin.sym} 2700 30 0 0 {name=l36 lab=VDD}
 T {10 pF to the source rail} 2740 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RF2 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RF2 w=0.5e-6 l=1000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l37 lab=VBP4}
 C {lab_pin.sym} 0 330 0 0 {name=l38 lab=VBP4F}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CF2 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CF2 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l39 lab=VBP4F}
 C {lab_pin.sym} 300 330 0 0 {name=l40 lab=VDD}
-T {4 pF to the source rail} 340 230 0 0 0.2 0.2 {}
+T {517 kOhm and 10 pF to the source rail, 5 us} 340 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPD l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 580 300 0 0 {name=l42 lab=IB_CSA}
@@ -136,13 +136,13 @@ C {lab_pin.sym} 280 600 0 0 {name=l78 lab=VDP}
 C {lab_pin.sym} 320 630 0 0 {name=l79 lab=PRP}
 C {lab_pin.sym} 320 600 0 0 {name=l80 lab=VDD}
 T {6 nA} 340 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5 l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5 l=0.15u w=1.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l81 lab=BOOSTN}
 C {lab_pin.sym} 580 600 0 0 {name=l82 lab=G5}
 C {lab_pin.sym} 620 630 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 620 600 0 0 {name=l84 lab=VSS}
-T {n booster, 10 uA, short L tracks M2} 640 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M5L l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {n booster, 100 uA, 10 fingers of the replica for low flicker noise} 640 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M5L l=2u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 880 600 0 0 {name=l86 lab=VBPF}
 C {lab_pin.sym} 920 630 0 0 {name=l87 lab=BOOSTN}
@@ -303,3 +303,4 @@ C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=CP6 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1200 1470 0 0 {name=l193 lab=G6}
 C {lab_pin.sym} 1200 1530 0 0 {name=l194 lab=VSS}
 T {wire} 1240 1430 0 0 0.2 0.2 {}
+T {booster load, 100 uA} 940 530 0 0 0.2 0.2 {}

@@ -30,7 +30,50 @@ charge through an on-chip capacitor.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim` runs of every bench at the three corners of the
+specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V, -20 C with wcs passives, fast at ff,
+1.32 V, 85 C with bcs passives) on the schematic netlists of this revision. Mismatch rows use 10
+fixed-seed samples at tt. Nothing here comes from an extracted layout or from the model yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| function_typ, slow peak at 40 fC | 180 to 220 mV | 201.2 | | | met |
+| function, slow peak at 40 fC | 160 to 240 mV | 201.2 | 183.0 | 216.0 | met |
+| inl, 10 to 70 fC | 2 %FS, extracted CSA | 0.09 | 0.30 | 0.08 | open: schematic only, CSA not drawn |
+| enc | 400 e- rms, extracted CSA | 366 | 344 | 404 | open: schematic only, and over at fast |
+| enc_stretch | 250 e- rms | 366 | 344 | 404 | stretch, missed |
+| peaking_time, from 1% of peak | 320 to 480 ns | 395.9 | 476.8 | 324.2 | met |
+| undershoot after 40 fC | 2% of peak | 0.66 | 0.66 | 0.63 | met |
+| undershoot_mismatch | 2% of peak | 0.79 (worst of 10) | | | met |
+| psr, 10 mV sine, 0.1 to 5 MHz | 1 fC | 0.23 | 0.27 | 0.24 | met |
+| test_charge, 10 and 40 fC, single and 1100 | 3% | 3.61 | 2.19 | 3.26 | missed at tt and fast |
+| test_charge_mismatch | 3% | 12.7 (worst of 10) | | | missed |
+| power at 1.2 V, 27 C | 3 mW | 2.54 | | | met |
+| fast_peaking_time | 22 to 40 ns | 34.0 | 40.8 | 28.1 | stretch, missed at slow |
+| pm_csa | 45 deg | 98.2 | 99.3 | 98.9 | met |
+| pm_boost_n | 45 deg | 71.1 | 62.4 | 80.5 | met |
+| pm_boost_p | 45 deg | 95.6 | 95.3 | 95.8 | met |
+| pm_diff | 45 deg | 72.6 | 75.6 | 67.7 | met |
+| pm_shaper1 | 45 deg | 74.6 | 78.6 | 70.4 | met |
+| pm_shaper2 | 45 deg | 79.2 | 83.3 | 75.6 | met |
+| pm_fast | 45 deg | 84.0 | 83.2 | 85.7 | met |
+| startup_bias | 50 us | 28.2 | 35.9 | 22.2 | met |
+| startup_boosters | 1000 us | 66.0 | 81.2 | 51.7 | met |
+| boost_n_gain (project row) | 15 dB | 20.7 | 22.5 | 18.0 | met |
+| boost_p_gain (project row) | 15 dB | 18.4 | 18.4 | 18.5 | met |
+| boost_n_corner (project row) | 0.5 to 5 kHz | 1522 | 1120 | 4272 | met |
+| boost_p_corner (project row) | 0.5 to 5 kHz | 844 | 488 | 4862 | missed at slow |
+| model_agreement | 5% | | | | not built |
+| logic_bench, logic_reset, flow_violations, setup_slack, hold_slack | 0 | | | | not built |
+
+The specification binds INL and ENC to the extracted amplifier, so the benches print the schematic
+figures as `inl_schematic_pct` and `enc_schematic_e` and leave the rows open until the CSA is drawn.
+The test-charge misses come from the second injection of the pattern 1100 at 10 fC, which carries
+the difference between the replica VPARK and the CSA input level. `signoff/pending` gives the reason
+for every open item.
+
+![Slow-path pulses for 10 to 70 fC at the typical corner](doc/slow_pulses_tt.png)
+
 
 ## Running it
 

@@ -43,13 +43,34 @@ which leaves 2 to 6 mV.
 so the noise of the constant-gm core dominated ENC (1040 e- at tt). RC filters to VDD on the
 splitter and M4 gates brought the whole-channel figure to 613 e- at tt.
 
+**The booster input device and the bias lines dominated ENC.** After the splitter filters, the
+whole channel still gave 613 e- rms at tt. The largest source was the flicker noise of the n booster
+input M5 (0.15/0.15 um), about 360 e-. It appears on the drain of M1 and reaches the output through
+M1's drain conductance, which is large at L = 0.15 um. Next came the constant-gm core (MN1, MP1,
+MP2 and RS) through every bias line, and the resistors of the splitter and M4 gate filters, whose
+300 kHz poles left their own noise in band. M5 is now ten fingers of the replica's width at 100 uA,
+so the drain of M1, VCNR and the pseudo-resistor bias keep their levels. The splitter and M4 gate
+filters are 517 kOhm with 10 pF (5 us), every mirror of the bias core takes a filtered copy of its
+gate line (207 kOhm with 10 to 20 pF), and the VIN_REF and VREF2 legs carry four times their
+current. ENC fell to 366 e- at tt and 406 e- at fast (schematic, noise bench). What remains is
+mostly M_F, M1, M5 flicker and low-frequency core noise that reaches SLOW_OUT through VREF2, which
+bt2 passes at a gain of about one below 21 kHz. The slow shaper alone gives 267 e- at tt, so the
+stretch figure of 250 e- needs the slow path to change as well.
+
+**More booster fingers broke the start-up transient.** With 20 fingers ENC was 356 e- at tt and
+387 e- at fast, but the start-up bench stopped with "timestep too small" where POR releases. We
+kept ten fingers. With ten, the slow corner still stopped there with a 2 us step limit, and a 0.2 us
+limit runs through.
+
 ## Simulation
 
-**Newton does not find the operating point of the channel at the slow corner.** The nano-ampere
-replica and pseudo-resistor currents leave gmin and source stepping without a solution, and
-ngspice then falls back to a short transient op that leaves POR high and the boosters in reset.
-Every bench with an operating point now runs `optran` with a 400 us power-up transient, which
-releases POR at every corner, and the measurements refuse a pulse taken while POR is asserted.
+**Newton does not find the operating point of the channel at every corner.** The nano-ampere
+replica and pseudo-resistor currents leave gmin and source stepping without a solution at the slow
+corner, and once stepping landed on a state with POR asserted, so the boosters were held in reset.
+ngspice's own fallback, a short transient op, also kept POR high or stopped with "timestep too
+small". Every bench with an operating point now runs `optran 0 0 0 50n 300u 20u`, a 300 us
+power-up transient with a 20 us supply ramp, which releases POR at every corner. Steps of 100 ns
+or no ramp failed at tt and fast. The pulse measurements refuse a record in which POR is asserted.
 A tight abstol (1e-14) made source stepping fail at the typical corner as well, so it is not used.
 
 ## Slow shaper
