@@ -35,6 +35,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps netlist
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \

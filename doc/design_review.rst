@@ -99,8 +99,8 @@ Second reading
        move, and a bench with one 40 fC injection never sees it.
      - serious
      - The bench measures 10 and 40 fC, single and the second injection of 1100 at 10 MHz (less the
-       single run). It shows the case: the replica VPARK sits 4 mV from IN at tt and its mismatch
-       reaches 21% at 10 fC. Still open.
+       single run). It shows the case: the replica VPARK sits about 4 mV from IN at tt, and over
+       10 mismatch samples the second injection at 10 fC moves by up to 12.7%. Still open.
      - ``testmode`` bench, rows ``test_charge`` and ``test_charge_mismatch``
    * - S3
      - Boosters held in reset leave a plain cascode that passes every locked row.

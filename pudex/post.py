@@ -104,7 +104,7 @@ def linearity(folder):
         peaks.append(measure.pulse_peak(time, slow, start)[0])
     order = np.argsort(charges)
     charges, peaks = np.array(charges)[order], np.array(peaks)[order]
-    # the specification holds INL to the extracted amplifier, so a schematic run gets another name
+    # INL counts only on the extracted amplifier, so a schematic run prints it under another name
     name = "inl_pct" if extracted(folder) else "inl_schematic_pct"
     return {name: measure.inl_pct(charges, peaks),
             "gain_mv_per_fc": float(np.polyfit(charges * 1e15, peaks * 1e3, 1)[0])}
@@ -121,7 +121,7 @@ def noise(folder):
     table, path = load(folder, "noise.txt")
     frequency = column(table, "frequency", path)
     density = np.abs(column(table, "onoise_spectrum", path))
-    # ENC is specified on the extracted amplifier, so a schematic run gets another name
+    # ENC counts only on the extracted amplifier, so a schematic run prints it under another name
     name = "enc_e" if extracted(folder) else "enc_schematic_e"
     return {name: measure.enc_electrons(frequency, density, gain_v_per_c(folder))}
 

@@ -32,8 +32,9 @@ charge through an on-chip capacitor.
 
 The figures below come from `signoff sim` runs of every bench at the three corners of the
 specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V, -20 C with wcs passives, fast at ff,
-1.32 V, 85 C with bcs passives) on the schematic netlists of this revision. Mismatch rows use 10
-fixed-seed samples at tt. Nothing here comes from an extracted layout or from the model yet.
+1.32 V, 85 C with bcs passives) on the schematic netlists, and their worst values agree with `signoff run` of revision bcbbd7f in
+a clean clone. Mismatch rows use 10 fixed-seed samples at tt. Nothing here comes from an extracted
+layout or from the model yet.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
