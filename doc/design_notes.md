@@ -73,6 +73,14 @@ power-up transient with a 20 us supply ramp, which releases POR at every corner.
 or no ramp failed at tt and fast. The pulse measurements refuse a record in which POR is asserted.
 A tight abstol (1e-14) made source stepping fail at the typical corner as well, so it is not used.
 
+**The capacitance measurement of the test-mode bench lost its operating point.** The corner's
+C_INJ was first taken from an AC run of a copy of the capacitor, and at the fast corner that AC
+run's operating point failed while every transient of the same deck converged. A 1 V step on the
+copy read 0.5% low through the capacitor's voltage coefficient, and a 50 mV step read 4% low
+because the short current pulse was integrated coarsely. The copy is now ramped by 50 mV over
+100 ns during the first transient, so its current is steady, and it reads 99.96 fF at tt, the same
+as the AC value.
+
 ## Slow shaper
 
 **The planned bt2 reference cannot hold SLOW_OUT above ground.** bt1 rests at VIN_REF, so with
