@@ -8,10 +8,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
-from pudex.measure import MeasureError, read_table  # noqa: E402
-from pudex.post import pulse_start  # noqa: E402
+from pudex.measure import MeasureError  # noqa: E402
+from pudex.post import detector_pulse  # noqa: E402
 
 
 def main(argv=None):
@@ -29,12 +28,9 @@ def main(argv=None):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     try:
         for path in files:
-            table = read_table(path)
-            time, slow = table["time"], table["slow"]
-            start = pulse_start(time, table["idet"])
-            charge = np.trapezoid(table["idet"], time)
+            _, _, time, start, slow, charge = detector_pulse(args.folder, path.name)
             axes.plot((time - start) * 1e6, slow * 1e3, label=f"{charge * 1e15:.0f} fC")
-    except (MeasureError, KeyError) as error:
+    except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     axes.set_xlim(-0.2, 2.0)
