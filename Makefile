@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist sim test pytest signoff clean
+.PHONY: all deps netlist sim test pytest signoff noise-devices clean
 
 all: netlist
 
@@ -30,6 +30,12 @@ build/netlist/%.spice: xschem/%.sch
 
 sim: deps netlist
 	signoff sim signoff/pudex.toml channel --corner tt
+
+# ENC of every device at one corner, largest first (make noise-devices CORNER=slow)
+CORNER ?= fast
+noise-devices: deps netlist
+	signoff sim studies/crossings.toml noise_devices --corner $(CORNER) --out build/studies/noise_devices_$(CORNER) >/dev/null
+	@cat build/studies/noise_devices_$(CORNER)/spec/noise_devices/$(CORNER)/post.log
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -147,6 +147,56 @@ def enc_electrons(frequency, density, volts_per_coulomb):
     return float(math.sqrt(variance) / (volts_per_coulomb * ELECTRON))
 
 
+
+def read_summary(path):
+    """Lines "name = value" of an ngspice print, such as the noise2 plot of a noise summary."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing summary file {path}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.rpartition("=")
+        try:
+            if not equals or not name.strip():
+                raise ValueError
+            values[name.strip()] = float(value)
+            if not math.isfinite(values[name.strip()]):
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a 'name = value' line") from None
+    if not values:
+        raise MeasureError(f"{path}: no values")
+    return values
+
+
+def device_noise(summary, prefix="onoise_total"):
+    """Integrated output noise of each device, in V rms, from a noise2 summary.
+
+    ngspice lists each device's total under PREFIX_NAME and its parts under the same name with a
+    suffix (NAME_flicker, NAME_idid, "NAME_body thermal noise"), so an entry that extends another
+    entry's name is a part and is left out. The totals must add up in power to PREFIX itself.
+    """
+    if prefix not in summary:
+        raise MeasureError(f"summary has no {prefix}")
+    start = prefix + "_"
+    names = {name[len(start):] for name in summary if name.startswith(start)}
+    totals = {}
+    for name in names:
+        cuts = [index for index, char in enumerate(name) if char in "_ "]
+        if not any(name[:cut] in names for cut in cuts):
+            totals[name] = summary[start + name]
+    if not totals:
+        raise MeasureError(f"summary has no device under {prefix}")
+    if any(value < 0 for value in totals.values()):
+        raise MeasureError("negative device noise")
+    added = math.sqrt(sum(value ** 2 for value in totals.values()))
+    if not math.isclose(added, summary[prefix], rel_tol=0.01):
+        raise MeasureError(f"device noise adds up to {added:.4g} V, not the total {summary[prefix]:.4g} V")
+    return totals
+
+
 # loops
 
 def _unwrapped_phase(frequency, loop_gain):

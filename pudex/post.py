@@ -126,6 +126,19 @@ def noise(folder):
     return {name: measure.enc_electrons(frequency, density, gain_v_per_c(folder))}
 
 
+def noise_devices(folder):
+    """ENC of each device, largest first, with its share of the total in quadrature."""
+    summary = measure.read_summary(Path(folder) / "devices.txt")
+    devices = measure.device_noise(summary)
+    scale = 1 / (gain_v_per_c(folder) * measure.ELECTRON)
+    figures = {"enc_total_e": summary["onoise_total"] * scale}
+    for name, value in sorted(devices.items(), key=lambda item: -item[1]):
+        # n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos is printed as xcsa.xm5
+        path = name.removeprefix("n.").removeprefix("xtb.xdut.").rsplit(".", 1)[0]
+        figures[f"enc_{path}_e"] = value * scale
+    return figures
+
+
 def supply(folder):
     table, path = load(folder, "supply.txt")
     frequency = np.real(column(table, "frequency", path))
@@ -217,7 +230,7 @@ def loop(folder, gain_at=None, corner=False):
 
 
 BENCHES = {
-    "channel": channel, "pulse": pulse, "fast": fast, "linearity": linearity, "noise": noise,
+    "channel": channel, "pulse": pulse, "noise_devices": noise_devices, "fast": fast, "linearity": linearity, "noise": noise,
     "supply": supply, "testmode": testmode, "power": power, "startup": startup,
     "loop": loop, "loop_csa": lambda folder: loop(folder, gain_at=CSA_GAIN_AT),
     "loop_boost": lambda folder: loop(folder, corner=True),

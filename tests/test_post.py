@@ -198,3 +198,54 @@ def test_plot_of_an_empty_folder_fails(tmp_path, capsys):
     from pudex import plots
     assert plots.main([str(tmp_path), str(tmp_path / "out.png"), "--title", "none"]) == 1
     assert not (tmp_path / "out.png").exists()
+
+
+SUMMARY = """onoise_total = 5.0e-04
+onoise_total_n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos = 4.0e-04
+onoise_total_n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos_flicker = 3.9e-04
+onoise_total_n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos_idid = 0.8e-04
+onoise_total_n.xtb.xdut.xslow.xr0.nr1 = 3.0e-04
+onoise_total_n.xtb.xdut.xslow.xr0.nr1_body thermal noise = 3.0e-04
+inoise_total = 1.0e-06
+"""
+
+
+def test_noise_by_device_in_electrons(tmp_path):
+    pulse_file(tmp_path / "pulse.txt")
+    (tmp_path / "devices.txt").write_text(SUMMARY)
+    figures = post.noise_devices(tmp_path)
+    per_electron = 5e12 * 1.602176634e-19
+    assert figures["enc_total_e"] == pytest.approx(5e-4 / per_electron, rel=2e-3)
+    assert figures["enc_xcsa.xm5_e"] == pytest.approx(4e-4 / per_electron, rel=2e-3)
+    assert figures["enc_xslow.xr0_e"] == pytest.approx(3e-4 / per_electron, rel=2e-3)
+    assert list(figures)[1:] == ["enc_xcsa.xm5_e", "enc_xslow.xr0_e"]
+
+
+def test_noise_by_device_ranks_in_either_order(tmp_path):
+    pulse_file(tmp_path / "pulse.txt")
+    swapped = SUMMARY.replace("xm5.nsg13_lv_nmos = 4.0e-04", "xm5.nsg13_lv_nmos = 3.0e-04")
+    swapped = swapped.replace("xr0.nr1 = 3.0e-04", "xr0.nr1 = 4.0e-04")
+    (tmp_path / "devices.txt").write_text(swapped)
+    assert list(post.noise_devices(tmp_path))[1:] == ["enc_xslow.xr0_e", "enc_xcsa.xm5_e"]
+
+
+def test_noise_by_device_must_add_up(tmp_path):
+    pulse_file(tmp_path / "pulse.txt")
+    (tmp_path / "devices.txt").write_text(SUMMARY.replace("onoise_total = 5.0e-04", "onoise_total = 1.0e-03"))
+    with pytest.raises(post.MeasureError, match="adds up"):
+        post.noise_devices(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total = 5e-4\nonoise_total_n.x.m1 = nan\n", "onoise_total 5e-4\n",
+                                  "inoise_total = 1e-6\n"])
+def test_noise_by_device_refuses_garbled_summaries(tmp_path, text):
+    pulse_file(tmp_path / "pulse.txt")
+    (tmp_path / "devices.txt").write_text(text)
+    with pytest.raises(post.MeasureError):
+        post.noise_devices(tmp_path)
+
+
+def test_noise_by_device_needs_its_summary(tmp_path):
+    pulse_file(tmp_path / "pulse.txt")
+    with pytest.raises(post.MeasureError, match="missing"):
+        post.noise_devices(tmp_path)

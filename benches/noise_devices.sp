@@ -1,0 +1,34 @@
+* PUDEX slow-path noise by device, 2 pF detector, with a 40 fC calibration pulse
+
+.include benches/testbed.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+xdetector in detector charge=40f start=2u
+xidle vdd vinjh vinjl inj park testmode_idle
+xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
+
+* noise input reference only, open at DC
+itest 0 in dc 0 ac 1
+
+.control
+* Newton finds no operating point at some corners, and at the slow one it can land on a state
+* with POR asserted, so a 300 us power-up transient stands in for it. POR releases within
+* 110 us at every corner.
+optran 0 0 0 50n 300u 20u
+set wr_singlescale
+set wr_vecnames
+* one summary over the whole band gives each device its integrated output noise
+noise v(slow_out) itest dec 20 100 100meg 1
+setplot noise2
+print all > devices.txt
+
+save slow_out v.xdetector.vcurrent#branch xtb.xdut.por
+tran 0.5n 4u 0 5n
+let slow = v(slow_out)
+let idet = i(v.xdetector.vcurrent)
+let por = v(xtb.xdut.por)
+wrdata pulse.txt slow idet por
+.endc
+
+.end
