@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist sim test pytest signoff noise-devices clean
+.PHONY: all deps netlist sim test pytest signoff noise-devices crossings overload clean
 
 all: netlist
 
@@ -36,6 +36,16 @@ CORNER ?= fast
 noise-devices: deps netlist
 	signoff sim studies/crossings.toml noise_devices --corner $(CORNER) --out build/studies/noise_devices_$(CORNER) >/dev/null
 	@cat build/studies/noise_devices_$(CORNER)/spec/noise_devices/$(CORNER)/post.log
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,tt_wcs,tt_bcs,ss_bcs,ff_wcs
+CROSSING_BENCHES := loop_csa loop_boost_n loop_boost_p loop_diff loop_shaper1 loop_shaper2 loop_fast pulse fast startup testmode
+crossings: deps netlist
+	signoff sim studies/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/studies/crossings
+
+# 700 fC, then 40 fC at 100 us and 1 ms
+overload: deps netlist
+	signoff sim studies/crossings.toml overload --corner tt,slow,fast -j 3 --out build/studies/overload
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

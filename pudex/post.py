@@ -14,6 +14,8 @@ SUPPLY_SINE = 0.010
 POR_RELEASED = 0.2
 PSR_BAND = (100e3, 5e6)
 CSA_GAIN_AT = 100e3
+OVERLOAD_TOLERANCE = 1e-3
+OVERLOAD_STAGES = ("csa", "diff", "bt1", "slow", "fast")
 
 
 def extracted(folder, cell="csa"):
@@ -191,6 +193,64 @@ def testmode(folder):
     return figures
 
 
+def pulse_starts(time, current):
+    """Start of every detector pulse: each rise through 1% of the largest current."""
+    if np.max(np.abs(current)) == 0:
+        raise MeasureError("no detector pulse in the record")
+    return edge_times(time, np.abs(current), 0.01 * np.max(np.abs(current)))
+
+
+def recovery(time, signal, start, end, tolerance=OVERLOAD_TOLERANCE):
+    """Time after start at which the signal is back within tolerance of its level before start.
+
+    Returns None where it is still outside at end, together with the remaining offset.
+    """
+    level = measure.baseline(time, signal, start)
+    window = (time >= start) & (time < end)
+    if window.sum() < 3:
+        raise MeasureError("too few samples between the overload and the next pulse")
+    outside = np.nonzero(window & (np.abs(signal - level) > tolerance))[0]
+    if outside.size == 0:
+        return 0.0, 0.0
+    last = outside[-1]
+    if last >= np.nonzero(window)[0][-1]:
+        return None, abs(float(signal[last] - level))
+    return float(time[last + 1] - start), 0.0
+
+
+def overload(folder):
+    """Recovery of each stage from an overload, and 40 fC peaks after it against a clean one."""
+    figures = {}
+    _, clean_path, clean_time, clean_start, clean_slow, _ = detector_pulse(folder, "clean.txt")
+    clean_table = read_table(clean_path)
+    reference = {"slow": measure.pulse_peak(clean_time, clean_slow, clean_start)[0],
+                 "fast": measure.pulse_peak(clean_time, column(clean_table, "fast", clean_path), clean_start)[0]}
+
+    table, path = load(folder, "overload.txt")
+    time = column(table, "time", path)
+    starts = pulse_starts(time, column(table, "idet", path))
+    if starts.size != 3:
+        raise MeasureError(f"{path}: {starts.size} detector pulses, three expected (overload and two after it)")
+    if np.max(column(table, "por", path)[time >= starts[0] - 0.5e-6]) > POR_RELEASED:
+        raise MeasureError(f"{path}: POR asserted during the record")
+
+    for stage in OVERLOAD_STAGES:
+        # the window closes with the baseline window of the next pulse
+        delay, offset = recovery(time, column(table, stage, path), starts[0], starts[1] - 0.5e-6)
+        if delay is None:
+            figures[f"unrecovered_{stage}_mv"] = offset * 1e3
+        else:
+            figures[f"recovery_{stage}_us"] = delay * 1e6
+
+    for label, start in (("soon", starts[1]), ("late", starts[2])):
+        near = (time >= start - 1e-6) & (time <= start + 4e-6)
+        figures[f"{label}_after_us"] = (start - starts[0]) * 1e6
+        for signal in ("slow", "fast"):
+            peak = measure.pulse_peak(time[near], column(table, signal, path)[near], start)[0]
+            figures[f"{signal}_{label}_error_pct"] = (peak / reference[signal] - 1) * 100
+    return figures
+
+
 def power(folder):
     table, path = load(folder, "power.txt")
     time = column(table, "time", path)
@@ -230,7 +290,7 @@ def loop(folder, gain_at=None, corner=False):
 
 
 BENCHES = {
-    "channel": channel, "pulse": pulse, "noise_devices": noise_devices, "fast": fast, "linearity": linearity, "noise": noise,
+    "channel": channel, "pulse": pulse, "noise_devices": noise_devices, "overload": overload, "fast": fast, "linearity": linearity, "noise": noise,
     "supply": supply, "testmode": testmode, "power": power, "startup": startup,
     "loop": loop, "loop_csa": lambda folder: loop(folder, gain_at=CSA_GAIN_AT),
     "loop_boost": lambda folder: loop(folder, corner=True),

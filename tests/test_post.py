@@ -249,3 +249,65 @@ def test_noise_by_device_needs_its_summary(tmp_path):
     pulse_file(tmp_path / "pulse.txt")
     with pytest.raises(post.MeasureError, match="missing"):
         post.noise_devices(tmp_path)
+
+
+def overload_files(folder, soon_gain=0.9, fast_offset=5e-3, order=("csa", "diff")):
+    """Clean 40 fC pulse, then 700 fC at 2 us and 40 fC at 102 us and 1002 us.
+
+    The stage named first in order recovers with tau = 10 us, the other with 3 us.
+    """
+    pulse_file(folder / "clean.txt")
+    starts = [2e-6, 102e-6, 1002e-6]
+    time = np.unique(np.round(np.concatenate([np.arange(0, 1.01e-3, 200e-9)] + [grid(start + 5e-6, start)[grid(start + 5e-6, start) >= start - 1e-6] for start in starts]
+                                    + [np.arange(starts[0], starts[1], 10e-9)]), 13))
+    idet = detector(time, starts[0], 700e-15) + detector(time, starts[1], 40e-15) + detector(time, starts[2], 40e-15)
+    after = np.clip(time - starts[0], 0, None)
+    big = (time >= starts[0]) & (time < starts[1])
+    columns = {"time": time}
+    for stage, tau in zip(order, (10e-6, 3e-6)):
+        columns[stage] = 0.6 - np.where(big, np.exp(-after / tau), 0)
+    columns["bt1"] = 0.6 + 0 * time
+    columns["slow"] = 0.4 + shaped(time, starts[1], soon_gain * 0.2) + shaped(time, starts[2], 0.2)
+    columns["fast"] = 0.6 + np.where(big, fast_offset, 0) + shaped(time, starts[1], 0.04, tau=7.5e-9) + shaped(time, starts[2], 0.04, tau=7.5e-9)
+    columns["idet"] = idet
+    columns["por"] = 0 * time
+    write(folder / "overload.txt", columns)
+
+
+def test_overload_recovery_and_peaks(tmp_path):
+    overload_files(tmp_path)
+    figures = post.overload(tmp_path)
+    assert figures["recovery_csa_us"] == pytest.approx(10 * math.log(1000), abs=0.05)
+    assert figures["recovery_diff_us"] == pytest.approx(3 * math.log(1000), abs=0.05)
+    assert figures["recovery_bt1_us"] == 0
+    assert figures["unrecovered_fast_mv"] == pytest.approx(5, rel=1e-6)
+    assert "recovery_fast_us" not in figures
+    assert figures["slow_soon_error_pct"] == pytest.approx(-10, abs=0.05)
+    assert figures["slow_late_error_pct"] == pytest.approx(0, abs=0.05)
+    # the fast pulse at 100 us starts on the 5 mV that is left
+    assert figures["fast_soon_error_pct"] == pytest.approx(-12.5, abs=0.05)
+    assert figures["soon_after_us"] == pytest.approx(100, abs=0.01)
+    assert figures["late_after_us"] == pytest.approx(1000, abs=0.01)
+
+
+def test_overload_recovery_in_the_other_order(tmp_path):
+    overload_files(tmp_path, order=("diff", "csa"))
+    figures = post.overload(tmp_path)
+    assert figures["recovery_diff_us"] == pytest.approx(10 * math.log(1000), abs=0.05)
+    assert figures["recovery_csa_us"] == pytest.approx(3 * math.log(1000), abs=0.05)
+
+
+def test_overload_needs_three_pulses(tmp_path):
+    overload_files(tmp_path)
+    table = np.loadtxt(tmp_path / "overload.txt", skiprows=1)
+    names = (tmp_path / "overload.txt").read_text().split("\n", 1)[0].split()
+    keep = table[:, 0] < 500e-6
+    write(tmp_path / "overload.txt", {name: table[keep, index] for index, name in enumerate(names)})
+    with pytest.raises(post.MeasureError, match="three expected"):
+        post.overload(tmp_path)
+
+
+def test_overload_needs_its_records(tmp_path):
+    pulse_file(tmp_path / "clean.txt")
+    with pytest.raises(post.MeasureError, match="missing"):
+        post.overload(tmp_path)
