@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist sim test pytest signoff noise-devices crossings overload clean
+.PHONY: all deps netlist layout sim test pytest signoff noise-devices crossings overload clean
 
 all: netlist
 
@@ -27,6 +27,15 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# Magic runs in an emptied folder, so that no .mag of an earlier run is read
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/csa.gds
+
+build/layout/csa.gds: layout/csa.tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/magic.log; echo "no layout written"; exit 1; }
 
 sim: deps netlist
 	signoff sim signoff/pudex.toml channel --corner tt
@@ -50,7 +59,7 @@ overload: deps netlist
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist
+signoff: deps netlist layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
