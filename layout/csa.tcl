@@ -30,56 +30,56 @@ proc bbox {inst} {
     return $b
 }
 
-# devices: kind, finger width and length in um, fingers, drain gate source body
+# devices: kind, finger width and length in um, fingers in a row, rows, drain gate source body
 set devices {
-    m1     nmos 1    0.15 80  D1     IN     VSS    VSS
-    m1dum  nmos 1    0.15 2   VSS    VSS    VSS    VSS
-    m2     nmos 2.5  0.15 12  OUT    CASN   D1     VSS
-    m3     pmos 5    0.15 30  OUT    CASP   S3     VDD
-    m4     pmos 10   0.5  15  S3     VBP4F  VDD    VDD
-    mp4d   pmos 10   0.5  1   VBP4   VBP4   VDD    VDD
-    mn4    nmos 0.5  1    10  VBP4   VBN    VSS    VSS
-    ms1    pmos 5    2    85  SPL    VBPF   VDD    VDD
-    ms1dum pmos 5    2    2   VDD    VDD    VDD    VDD
-    ms2    pmos 5    0.3  85  D1     VBPC   SPL    VDD
-    ms2dum pmos 5    0.3  2   VDD    VDD    VDD    VDD
-    mpd    pmos 5    2    2   PDC    IB_CSA VDD    VDD
-    mpdc   pmos 5    0.3  2   IB_CSA VBPC   PDC    VDD
-    mpc    pmos 1    2    1   VBPC   VBPC   VDD    VDD
-    mnc    nmos 0.5  1    10  VBPC   VBN    VSS    VSS
-    mpn    pmos 5    2    1   VBN    VBPF   VDD    VDD
-    mnd    nmos 0.5  1    10  VBN    VBN    VSS    VSS
-    mdn1   nmos 0.5  1    1   VDP    VBN    VSS    VSS
-    mdp    pmos 0.5  1    160 VDP    VDP    VDD    VDD
-    mrni   pmos 0.5  1    1   PRN    VDP    VDD    VDD
-    mrpi   pmos 0.5  1    1   PRP    VDP    VDD    VDD
-    m5     nmos 0.15 0.15 10  BOOSTN G5     VSS    VSS
-    m5l    pmos 5    2    10  BOOSTN VBPF   VDD    VDD
-    mrn1   nmos 0.15 20   1   RN1    PRN    G5     VSS
-    mrn2   nmos 0.15 20   1   RN2    PRN    RN1    VSS
-    mrn3   nmos 0.15 20   1   RN3    PRN    RN2    VSS
-    mrn4   nmos 0.15 20   1   BOOSTN PRN    RN3    VSS
-    mswn   nmos 0.3  0.13 1   BOOSTN POR    G5     VSS
-    mswnp  pmos 0.3  0.13 1   BOOSTN PORB   G5     VDD
-    m5r    nmos 0.15 0.15 1   SN     SN     VSS    VSS
-    m5rl   pmos 5    2    1   SN     VBPF   VDD    VDD
-    mrnr   nmos 0.15 20   20  PRN    PRN    SN     VSS
-    m6     pmos 0.5  0.2  1   BOOSTP G6     VDD    VDD
-    m6l    nmos 0.5  1    10  BOOSTP VBN    VSS    VSS
-    mrp1   nmos 0.15 20   1   RP1    PRP    G6     VSS
-    mrp2   nmos 0.15 20   1   RP2    PRP    RP1    VSS
-    mrp3   nmos 0.15 20   1   RP3    PRP    RP2    VSS
-    mrp4   nmos 0.15 20   1   BOOSTP PRP    RP3    VSS
-    mswpn  nmos 0.3  0.13 1   BOOSTP POR    G6     VSS
-    m6r    pmos 0.5  0.2  1   SP     SP     VDD    VDD
-    m6rl   nmos 0.5  1    10  SP     VBN    VSS    VSS
-    mrpr   nmos 0.15 20   20  PRP    PRP    SP     VSS
-    mip    pmos 0.6  0.13 1   PORB   POR    VDD    VDD
-    min    nmos 0.3  0.13 1   PORB   POR    VSS    VSS
-    mf     pmos 0.5  20   1   OUT    VFB    FB     VWELL
+    m1     nmos 1    0.15 80  1  D1     IN     VSS    VSS
+    m1dum  nmos 1    0.15 2   1  VSS    VSS    VSS    VSS
+    m2     nmos 2.5  0.15 12  1  OUT    CASN   D1     VSS
+    m3     pmos 5    0.15 30  1  OUT    CASP   S3     VDD
+    m4     pmos 10   0.5  15  1  S3     VBP4F  VDD    VDD
+    mp4d   pmos 10   0.5  1   1  VBP4   VBP4   VDD    VDD
+    mn4    nmos 0.5  1    10  1  VBP4   VBN    VSS    VSS
+    ms1    pmos 5    2    17  5  SPL    VBPF   VDD    VDD
+    ms1dum pmos 5    2    2   5  VDD    VDD    VDD    VDD
+    ms2    pmos 5    0.3  85  1  D1     VBPC   SPL    VDD
+    ms2dum pmos 5    0.3  2   1  VDD    VDD    VDD    VDD
+    mpd    pmos 5    2    2   1  PDC    IB_CSA VDD    VDD
+    mpdc   pmos 5    0.3  2   1  IB_CSA VBPC   PDC    VDD
+    mpc    pmos 1    2    1   1  VBPC   VBPC   VDD    VDD
+    mnc    nmos 0.5  1    10  1  VBPC   VBN    VSS    VSS
+    mpn    pmos 5    2    1   1  VBN    VBPF   VDD    VDD
+    mnd    nmos 0.5  1    10  1  VBN    VBN    VSS    VSS
+    mdn1   nmos 0.5  1    1   1  VDP    VBN    VSS    VSS
+    mdp    pmos 0.5  1    20  8  VDP    VDP    VDD    VDD
+    mrni   pmos 0.5  1    1   1  PRN    VDP    VDD    VDD
+    mrpi   pmos 0.5  1    1   1  PRP    VDP    VDD    VDD
+    m5     nmos 0.15 0.15 10  1  BOOSTN G5     VSS    VSS
+    m5l    pmos 5    2    10  1  BOOSTN VBPF   VDD    VDD
+    mrn1   nmos 0.15 20   1   1  RN1    PRN    G5     VSS
+    mrn2   nmos 0.15 20   1   1  RN2    PRN    RN1    VSS
+    mrn3   nmos 0.15 20   1   1  RN3    PRN    RN2    VSS
+    mrn4   nmos 0.15 20   1   1  BOOSTN PRN    RN3    VSS
+    mswn   nmos 0.3  0.13 1   1  BOOSTN POR    G5     VSS
+    mswnp  pmos 0.3  0.13 1   1  BOOSTN PORB   G5     VDD
+    m5r    nmos 0.15 0.15 1   1  SN     SN     VSS    VSS
+    m5rl   pmos 5    2    1   1  SN     VBPF   VDD    VDD
+    mrnr   nmos 0.15 20   10  20 PRN    PRN    SN     VSS
+    m6     pmos 0.5  0.2  1   1  BOOSTP G6     VDD    VDD
+    m6l    nmos 0.5  1    10  1  BOOSTP VBN    VSS    VSS
+    mrp1   nmos 0.15 20   1   1  RP1    PRP    G6     VSS
+    mrp2   nmos 0.15 20   1   1  RP2    PRP    RP1    VSS
+    mrp3   nmos 0.15 20   1   1  RP3    PRP    RP2    VSS
+    mrp4   nmos 0.15 20   1   1  BOOSTP PRP    RP3    VSS
+    mswpn  nmos 0.3  0.13 1   1  BOOSTP POR    G6     VSS
+    m6r    pmos 0.5  0.2  1   1  SP     SP     VDD    VDD
+    m6rl   nmos 0.5  1    10  1  SP     VBN    VSS    VSS
+    mrpr   nmos 0.15 20   10  32 PRP    PRP    SP     VSS
+    mip    pmos 0.6  0.13 1   1  PORB   POR    VDD    VDD
+    min    nmos 0.3  0.13 1   1  PORB   POR    VSS    VSS
+    mf     pmos 0.5  20   1   1  OUT    VFB    FB     VWELL
 }
-foreach {name kind w l nf drain gate source body} $devices {
-    set device($name) [list $kind $w $l $nf $drain $gate $source $body]
+foreach {name kind w l nf rows drain gate source body} $devices {
+    set device($name) [list $kind $w $l $nf $rows $drain $gate $source $body]
 }
 
 # capacitors: top plate, bottom plate; C_F has the geometry of the pole-zero units
@@ -89,16 +89,16 @@ set capacitors {
     ccp    18.2 G6 S3
 }
 
+# Arrays (rows above 1) only for fingers of 1 um or longer, because the gate wire of an array runs
+# up between the drain and source wires.
 # rows from the bottom; NAME/K is copy K of a device, and copies of one device are joined in parallel
 set rows {
     {m1dum/1 m1 m1dum/2 m2 m6l m6rl mn4 mnc mnd mdn1 mswn mswpn min}
     {m5 m5r m6r m6}
     {mrn1 mrn2 mrn3 mrn4 mrp4 mrp3 mrp2 mrp1}
 }
-for {set k 1} {$k <= 10} {incr k} { lappend rows [list mrnr/$k] }
-for {set k 1} {$k <= 16} {incr k} { lappend rows [list mrpr/$k] }
-lappend rows {m3 m4 mp4d mpd mpdc mpc mpn mrni mrpi} {ms1dum/1 ms1 ms1dum/2} {ms2dum/1 ms2 ms2dum/2} {mdp} \
-    {m5l m5rl mswnp mip} {mf}
+lappend rows {mrnr} {mrpr} {m3 m4 mp4d mpd mpdc mpc mpn mrni mrpi} \
+    {ms1dum/1 ms1 ms1dum/2 mdp} {ms2dum/1 ms2 ms2dum/2} {m5l m5rl mswnp mip} {mf}
 
 proc base {inst} { return [lindex [split $inst /] 0] }
 proc instname {inst} { return [string map {/ _} $inst] }
@@ -106,9 +106,9 @@ proc instname {inst} { return [string map {/ _} $inst] }
 # Narrow fingers get their gate contacts 0.08 um further out. At the kit's 0.22 um their metal1
 # comes within 0.145 um of the drain and source metal, whose contacts widen the 0.15 um diffusion.
 proc place {inst x y} {
-    lassign $::device([base $inst]) kind w l nf
+    lassign $::device([base $inst]) kind w l nf rows
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    magic::gencell sg13g2::sg13_lv_$kind [instname $inst] w $w l $l nf $nf guard 1 set_y_to_guard 0.47 \
+    magic::gencell sg13g2::sg13_lv_$kind [instname $inst] w $w l $l nf $nf m $rows guard 1 set_y_to_guard 0.47 \
         conn_gates 1 gate_to_polycont [expr {$w < 0.3 ? 0.30 : 0.22}] topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0 full_metal 1
     return [bbox [instname $inst]]
@@ -117,28 +117,44 @@ proc place {inst x y} {
 # terminals that reach metal3 tracks: stripe k of a device, its gate and its ring tap
 set tracks [dict create]
 proc track {net y x} { dict lappend ::tracks $net [list $y $x] }
+# Generated labels: D S G for one finger, D0 S1 G for a row, D0_k S1_k Gk for row k of an array.
+proc pinname {inst kind row} {
+    lassign $::device([base $inst]) kind_ w l nf rows
+    if {$rows > 1} { return [expr {$kind eq "G" ? "G$row" : "${kind}_$row"}] }
+    if {$nf == 1 || $kind eq "G"} { return [string index $kind 0] }
+    return $kind
+}
+# stripe columns: {x odd {y of each row}}
 proc stripes {inst} {
-    set nf [lindex $::device([base $inst]) 3]
+    lassign $::device([base $inst]) kind w l nf rows
     set name [instname $inst]
-    set one [expr {$nf == 1}]
-    lassign [at $name [expr {$one ? "D" : "D0"}]] x0 y0
-    lassign [at $name [expr {$one ? "S" : "S1"}]] x1
+    lassign [at $name [pinname $inst D0 0]] x0
+    lassign [at $name [pinname $inst S1 0]] x1
+    set ys {}
+    for {set r 0} {$r < $rows} {incr r} { lappend ys [lindex [at $name [pinname $inst D0 $r]] 1] }
     set out {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend out [list [expr {$x0 + $k*($x1-$x0)}] $y0 [expr {$k % 2}]] }
+    for {set k 0} {$k <= $nf} {incr k} { lappend out [list [expr {$x0 + $k*($x1-$x0)}] [expr {$k % 2}] $ys] }
     return $out
 }
-proc drop {x y ytrack net} {
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.36}] [expr {$x+0.13}] $y
-    rect via1 [expr {$x-0.1}] [expr {$y-0.25}] [expr {$x+0.1}] [expr {$y-0.05}]
-    vwire metal2 $x [expr {$y-0.15}] $ytrack
+# one metal2 wire down each stripe column, with a via on every row
+proc drop {x ys ytrack net} {
+    foreach y $ys {
+        rect metal1 [expr {$x-0.13}] [expr {$y-0.30}] [expr {$x+0.13}] [expr {$y+0.10}]
+        rect via1 [expr {$x-0.1}] [expr {$y-0.2}] [expr {$x+0.1}] $y
+    }
+    vwire metal2 $x [expr {[tcl::mathfunc::max {*}$ys]-0.1}] $ytrack
     cut via2 $x $ytrack
     track $net $ytrack $x
 }
 proc gateup {inst ytrack net} {
-    lassign [at [instname $inst] G] x y
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.08}] [expr {$x+0.13}] [expr {$y+0.30}]
-    rect via1 [expr {$x-0.1}] [expr {$y+0.05}] [expr {$x+0.1}] [expr {$y+0.25}]
-    vwire metal2 $x [expr {$y+0.15}] $ytrack
+    set rows [lindex $::device([base $inst]) 4]
+    for {set r 0} {$r < $rows} {incr r} {
+        lassign [at [instname $inst] [pinname $inst G $r]] x y
+        rect metal1 [expr {$x-0.13}] [expr {$y-0.08}] [expr {$x+0.13}] [expr {$y+0.30}]
+        rect via1 [expr {$x-0.1}] [expr {$y+0.05}] [expr {$x+0.1}] [expr {$y+0.25}]
+        if {$r == 0} { set ylow $y }
+    }
+    vwire metal2 $x [expr {$ylow+0.15}] $ytrack
     cut via2 $x $ytrack
     track $net $ytrack $x
 }
@@ -183,7 +199,7 @@ foreach row $rows {
     set lower {}
     set upper {}
     foreach inst $row {
-        lassign $device([base $inst]) kind w l nf drain gate source body
+        lassign $device([base $inst]) kind w l nf rows drain gate source body
         lappend lower $drain $source $body
         lappend upper $gate
     }
@@ -200,9 +216,9 @@ foreach row $rows {
     }
     set ygate [expr {$top + 0.8}]
     foreach inst $row {
-        lassign $device([base $inst]) kind w l nf drain gate source body
+        lassign $device([base $inst]) kind w l nf rows drain gate source body
         foreach stripe [stripes $inst] {
-            lassign $stripe xs ys odd
+            lassign $stripe xs odd ys
             set net [expr {$odd ? $source : $drain}]
             drop $xs $ys [expr {$y + 0.6 + [lsearch $lower $net] * $pitch}] $net
         }
