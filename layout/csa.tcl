@@ -82,11 +82,12 @@ foreach {name kind w l nf rows drain gate source body} $devices {
     set device($name) [list $kind $w $l $nf $rows $drain $gate $source $body]
 }
 
-# capacitors: top plate, bottom plate; C_F has the geometry of the pole-zero units
+# capacitors: side in um, units in parallel, top plate, bottom plate; C_F has the geometry of
+# one pole-zero unit
 set capacitors {
-    cf     18.2 FB OUT
-    ccn    18.2 G5 D1
-    ccp    18.2 G6 S3
+    cf     18.2 1 FB OUT
+    ccn    18.2 1 G5 D1
+    ccp    18.2 1 G6 S3
 }
 
 # Arrays (rows above 1) only for fingers of 1 um or longer, because the gate wire of an array runs
@@ -229,16 +230,18 @@ foreach row $rows {
 }
 
 # capacitor row, with its channel below
-set nets [lsort -unique [concat {*}[lmap {name size top bottom} $capacitors {list $top $bottom}]]]
+set nets [lsort -unique [concat {*}[lmap {name size units top bottom} $capacitors {list $top $bottom}]]]
 set ybase [expr {$y + 0.6 + [llength $nets] * $pitch + 2.0}]
 set x 2.0
-foreach {name size top bottom} $capacitors {
-    box [grid $x]um [grid $ybase]um [grid $x]um [grid $ybase]um
-    magic::gencell sg13g2::cap_cmim $name w $size l $size
-    lassign [bbox $name] x1 y1 x2 y2
-    plates $name $top $bottom [expr {$y + 0.6 + [lsearch $nets $top] * $pitch}] \
-        [expr {$y + 0.6 + [lsearch $nets $bottom] * $pitch}]
-    set x [expr {$x2 + 6.0}]
+foreach {name size units top bottom} $capacitors {
+    for {set k 1} {$k <= $units} {incr k} {
+        box [grid $x]um [grid $ybase]um [grid $x]um [grid $ybase]um
+        magic::gencell sg13g2::cap_cmim ${name}_$k w $size l $size
+        lassign [bbox ${name}_$k] x1 y1 x2 y2
+        plates ${name}_$k $top $bottom [expr {$y + 0.6 + [lsearch $nets $top] * $pitch}] \
+            [expr {$y + 0.6 + [lsearch $nets $bottom] * $pitch}]
+        set x [expr {$x2 + 6.0}]
+    }
 }
 
 # spine: one metal4 column a net, left of the rows, joining its tracks
