@@ -1,6 +1,7 @@
 """Figures of one bench run, printed as "name = value" from the files its deck wrote."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -14,6 +15,8 @@ SUPPLY_SINE = 0.010
 POR_RELEASED = 0.2
 PSR_BAND = (100e3, 5e6)
 CSA_GAIN_AT = 100e3
+FEEDBACK_RESISTANCE_AT = 10.0
+FEEDBACK_CAPACITANCE_AT = 100e3
 
 
 def extracted(folder, cell="csa"):
@@ -213,6 +216,23 @@ def startup(folder):
     return {"bias_us": bias * 1e6, "csa_us": csa * 1e6}
 
 
+def feedback(folder):
+    """R_F from the feedback conductance at 10 Hz and C_F from its susceptance at 100 kHz."""
+    table, path = load(folder, "feedback.txt")
+    frequency = np.real(column(table, "frequency", path))
+    admittance = column(table, "admittance", path)
+    if not np.iscomplexobj(admittance):
+        raise MeasureError(f"{path}: admittance is not complex")
+    if not (frequency[0] <= FEEDBACK_RESISTANCE_AT and FEEDBACK_CAPACITANCE_AT <= frequency[-1]):
+        raise MeasureError(f"{path}: the sweep must span {FEEDBACK_RESISTANCE_AT:g} to {FEEDBACK_CAPACITANCE_AT:g} Hz")
+    log_frequency = np.log(frequency)
+    conductance = np.interp(math.log(FEEDBACK_RESISTANCE_AT), log_frequency, admittance.real)
+    susceptance = np.interp(math.log(FEEDBACK_CAPACITANCE_AT), log_frequency, admittance.imag)
+    if conductance <= 0 or susceptance <= 0:
+        raise MeasureError(f"{path}: feedback admittance is not a positive conductance and capacitance")
+    return {"rf_mohm": 1e-6 / conductance, "cf_ff": susceptance / (2 * math.pi * FEEDBACK_CAPACITANCE_AT) * 1e15}
+
+
 def loop(folder, gain_at=None, corner=False):
     table, path = load(folder, "loop.txt")
     frequency = np.real(column(table, "frequency", path))
@@ -231,7 +251,7 @@ def loop(folder, gain_at=None, corner=False):
 
 BENCHES = {
     "channel": channel, "pulse": pulse, "noise_devices": noise_devices, "fast": fast, "linearity": linearity, "noise": noise,
-    "supply": supply, "testmode": testmode, "power": power, "startup": startup,
+    "supply": supply, "testmode": testmode, "power": power, "startup": startup, "feedback": feedback,
     "loop": loop, "loop_csa": lambda folder: loop(folder, gain_at=CSA_GAIN_AT),
     "loop_boost": lambda folder: loop(folder, corner=True),
 }

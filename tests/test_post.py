@@ -249,3 +249,42 @@ def test_noise_by_device_needs_its_summary(tmp_path):
     pulse_file(tmp_path / "pulse.txt")
     with pytest.raises(post.MeasureError, match="missing"):
         post.noise_devices(tmp_path)
+
+
+def feedback_file(path, admittance, frequency=None):
+    frequency = np.logspace(0, 6, 61) if frequency is None else frequency
+    value = admittance(frequency)
+    write(path, {"frequency": frequency, "a": np.real(value), "b": np.imag(value)})
+    text = path.read_text().split("\n", 1)
+    path.write_text("frequency admittance admittance\n" + text[1])
+
+
+def test_feedback_reads_resistance_and_capacitance(tmp_path):
+    # channel conductance rising above 10 kHz, as the gate-induced part does
+    feedback_file(tmp_path / "feedback.txt",
+                  lambda f: (1 + (f / 1e4) ** 2) / 30e6 + 2j * np.pi * f * 500e-15)
+    figures = post.feedback(tmp_path)
+    assert figures["rf_mohm"] == pytest.approx(30, rel=1e-3)
+    assert figures["cf_ff"] == pytest.approx(500, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [(-1, 1), (1, -1)])
+def test_feedback_refuses_a_swapped_sign(tmp_path, sign):
+    feedback_file(tmp_path / "feedback.txt",
+                  lambda f: sign[0] / 30e6 + sign[1] * 2j * np.pi * f * 500e-15)
+    with pytest.raises(post.MeasureError, match="positive"):
+        post.feedback(tmp_path)
+
+
+def test_feedback_needs_the_low_frequency(tmp_path):
+    feedback_file(tmp_path / "feedback.txt", lambda f: 1 / 30e6 + 2j * np.pi * f * 500e-15,
+                  frequency=np.logspace(2, 6, 41))
+    with pytest.raises(post.MeasureError, match="span"):
+        post.feedback(tmp_path)
+
+
+def test_feedback_refuses_a_real_admittance(tmp_path):
+    frequency = np.logspace(0, 6, 61)
+    write(tmp_path / "feedback.txt", {"frequency": frequency, "admittance": np.full_like(frequency, 1 / 30e6)})
+    with pytest.raises(post.MeasureError, match="not complex"):
+        post.feedback(tmp_path)

@@ -124,33 +124,33 @@ C {lab_pin.sym} 2680 300 0 0 {name=l70 lab=VDP}
 C {lab_pin.sym} 2720 330 0 0 {name=l71 lab=VDP}
 C {lab_pin.sym} 2720 300 0 0 {name=l72 lab=VDD}
 T {divider, 0.5 um fingers, 1 uA} 2740 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRNI l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRNI l=1u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=VDP}
 C {lab_pin.sym} 20 630 0 0 {name=l75 lab=PRN}
 C {lab_pin.sym} 20 600 0 0 {name=l76 lab=VDD}
-T {6 nA} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MRPI l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {25 nA, keeps the replica diode saturated at ff 85 C} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MRPI l=1u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 280 600 0 0 {name=l78 lab=VDP}
 C {lab_pin.sym} 320 630 0 0 {name=l79 lab=PRP}
 C {lab_pin.sym} 320 600 0 0 {name=l80 lab=VDD}
-T {6 nA} 340 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5 l=0.15u w=1.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {25 nA, as MRNI} 340 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5A l=0.15u w=7.5u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l81 lab=BOOSTN}
 C {lab_pin.sym} 580 600 0 0 {name=l82 lab=G5}
-C {lab_pin.sym} 620 630 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 620 630 0 0 {name=l83 lab=S5A}
 C {lab_pin.sym} 620 600 0 0 {name=l84 lab=VSS}
-T {n booster, 100 uA, 10 fingers of the replica for low flicker noise} 640 530 0 0 0.2 0.2 {}
+T {n booster, 100 uA. M5A to M5E in series give 25 times the gate area for low flicker and keep the V_GS of the 0.15/0.15 unit over corners} 640 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M5L l=2u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 880 600 0 0 {name=l86 lab=VBPF}
 C {lab_pin.sym} 920 630 0 0 {name=l87 lab=BOOSTN}
 C {lab_pin.sym} 920 600 0 0 {name=l88 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CCN model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CCN model=cap_cmim w=44.6u l=44.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l89 lab=G5}
 C {lab_pin.sym} 1200 630 0 0 {name=l90 lab=D1}
-T {QFG coupling} 1240 530 0 0 0.2 0.2 {}
+T {QFG coupling, 3 pF so that the stack gate leaks through a lower pseudo-resistance} 1240 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MRN1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l91 lab=RN1}
 C {lab_pin.sym} 1480 600 0 0 {name=l92 lab=PRN}
@@ -183,12 +183,12 @@ C {lab_pin.sym} 20 870 0 0 {name=l111 lab=G5}
 C {lab_pin.sym} -20 900 0 0 {name=l112 lab=PORB}
 C {lab_pin.sym} 20 930 0 0 {name=l113 lab=BOOSTN}
 C {lab_pin.sym} 20 900 0 0 {name=l114 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M5R l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M5RA l=0.15u w=0.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l115 lab=SN}
 C {lab_pin.sym} 280 900 0 0 {name=l116 lab=SN}
-C {lab_pin.sym} 320 930 0 0 {name=l117 lab=VSS}
+C {lab_pin.sym} 320 930 0 0 {name=l117 lab=R5A}
 C {lab_pin.sym} 320 900 0 0 {name=l118 lab=VSS}
-T {replica of M5} 340 830 0 0 0.2 0.2 {}
+T {replica of M5, a tenth of each stage} 340 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=M5RL l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l119 lab=VDD}
 C {lab_pin.sym} 580 900 0 0 {name=l120 lab=VBPF}
@@ -211,10 +211,10 @@ C {lab_pin.sym} 1520 870 0 0 {name=l131 lab=BOOSTP}
 C {lab_pin.sym} 1480 900 0 0 {name=l132 lab=VBN}
 C {lab_pin.sym} 1520 930 0 0 {name=l133 lab=VSS}
 C {lab_pin.sym} 1520 900 0 0 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=CCP model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 900 0 0 {name=CCP model=cap_cmim w=28.8u l=28.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 870 0 0 {name=l135 lab=G6}
 C {lab_pin.sym} 1800 930 0 0 {name=l136 lab=S3}
-T {QFG coupling} 1840 830 0 0 0.2 0.2 {}
+T {QFG coupling, 1.25 pF centres the corner on 0.5 to 5 kHz} 1840 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MRP1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 0 {name=l137 lab=RP1}
 C {lab_pin.sym} 2080 900 0 0 {name=l138 lab=PRP}
@@ -273,12 +273,12 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1200 0 0 {name=CF model=cap_cmim w=18.2u l=18.2u
 C {lab_pin.sym} 2100 1170 0 0 {name=l177 lab=FB}
 C {lab_pin.sym} 2100 1230 0 0 {name=l178 lab=OUT}
 T {C_F 500 fF} 2140 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MF l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MF l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 0 {name=l179 lab=FB}
 C {lab_pin.sym} 2380 1200 0 0 {name=l180 lab=VFB}
 C {lab_pin.sym} 2420 1230 0 0 {name=l181 lab=OUT}
 C {lab_pin.sym} 2420 1200 0 0 {name=l182 lab=VWELL}
-T {R_F 24 MOhm, W L 10 um2} 2440 1130 0 0 0.2 0.2 {}
+T {R_F of 37 MOhm at fast, 0.15 um wide to keep the channel capacitance small, M_PZ units equal} 2440 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2700 1200 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2700 1170 0 0 {name=l183 lab=IN}
 C {lab_pin.sym} 2700 1230 0 0 {name=l184 lab=VSS}
@@ -304,3 +304,49 @@ C {lab_pin.sym} 1200 1470 0 0 {name=l193 lab=G6}
 C {lab_pin.sym} 1200 1530 0 0 {name=l194 lab=VSS}
 T {wire} 1240 1430 0 0 0.2 0.2 {}
 T {booster load, 100 uA} 940 530 0 0 0.2 0.2 {}
+T {rest of the M5 stack} 40 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M5B l=0.15u w=7.5u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l195 lab=S5A}
+C {lab_pin.sym} -20 1800 0 0 {name=l196 lab=G5}
+C {lab_pin.sym} 20 1830 0 0 {name=l197 lab=S5B}
+C {lab_pin.sym} 20 1800 0 0 {name=l198 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=M5C l=0.15u w=7.5u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 0 {name=l199 lab=S5B}
+C {lab_pin.sym} 280 1800 0 0 {name=l200 lab=G5}
+C {lab_pin.sym} 320 1830 0 0 {name=l201 lab=S5C}
+C {lab_pin.sym} 320 1800 0 0 {name=l202 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=M5D l=0.15u w=7.5u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l203 lab=S5C}
+C {lab_pin.sym} 580 1800 0 0 {name=l204 lab=G5}
+C {lab_pin.sym} 620 1830 0 0 {name=l205 lab=S5D}
+C {lab_pin.sym} 620 1800 0 0 {name=l206 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=M5E l=0.15u w=7.5u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 0 {name=l207 lab=S5D}
+C {lab_pin.sym} 880 1800 0 0 {name=l208 lab=G5}
+C {lab_pin.sym} 920 1830 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 920 1800 0 0 {name=l210 lab=VSS}
+T {rest of the replica stack} 1540 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=M5RB l=0.15u w=0.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1770 0 0 {name=l211 lab=R5A}
+C {lab_pin.sym} 1480 1800 0 0 {name=l212 lab=SN}
+C {lab_pin.sym} 1520 1830 0 0 {name=l213 lab=R5B}
+C {lab_pin.sym} 1520 1800 0 0 {name=l214 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1800 0 0 {name=M5RC l=0.15u w=0.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1770 0 0 {name=l215 lab=R5B}
+C {lab_pin.sym} 1780 1800 0 0 {name=l216 lab=SN}
+C {lab_pin.sym} 1820 1830 0 0 {name=l217 lab=R5C}
+C {lab_pin.sym} 1820 1800 0 0 {name=l218 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=M5RD l=0.15u w=0.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 0 {name=l219 lab=R5C}
+C {lab_pin.sym} 2080 1800 0 0 {name=l220 lab=SN}
+C {lab_pin.sym} 2120 1830 0 0 {name=l221 lab=R5D}
+C {lab_pin.sym} 2120 1800 0 0 {name=l222 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=M5RE l=0.15u w=0.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1770 0 0 {name=l223 lab=R5D}
+C {lab_pin.sym} 2380 1800 0 0 {name=l224 lab=SN}
+C {lab_pin.sym} 2420 1830 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 2420 1800 0 0 {name=l226 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CBN model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=l227 lab=BOOSTN}
+C {lab_pin.sym} 0 2130 0 0 {name=l228 lab=VSS}
+T {100 fF, n booster pole for 60 degrees at tt} 40 2030 0 0 0.2 0.2 {}

@@ -1,0 +1,37 @@
+PUDEX feedback resistance of M_F at the operating point, channel loop closed
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* bias and amplifier
+xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
+cdet IN VSS 2p
+xcsa VDD VSS IN FB OUT POR VFB VWELL BOOSTN BOOSTN BOOSTP BOOSTP IB_CSA csa
+
+* ammeter into the feedback pair C_F and M_F
+vsense IN FB 0
+
+* channel loads
+xpz OUT PZ VFB VWELL VSS pzc
+xslow VDD VSS PZ VIN_REF VREF2 IB_DIFF IB_BT1 IB_BT2 SLOW_OUT slow_shaper
+xfast VDD VSS OUT VIN_REF IB_FAST FAST_OUT fast_shaper
+cslow SLOW_OUT VSS 1p
+cfast FAST_OUT VSS 0.2p
+.include spice/slow_shaper.spice
+.include spice/fast_shaper.spice
+
+* test current into the input
+itest VSS IN dc 0 ac 1
+
+.control
+* Newton finds no operating point at some corners, and at the slow one it can land on a state
+* with POR asserted, so a 300 us power-up transient stands in for it.
+optran 0 0 0 50n 300u 20u
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(FB) v(OUT) i(vsense)
+ac dec 10 1 1meg
+let admittance = i(vsense)/(v(FB) - v(OUT))
+wrdata feedback.txt admittance
+.endc
+.end

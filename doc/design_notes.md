@@ -62,6 +62,102 @@ stretch figure of 250 e- needs the slow path to change as well.
 kept ten fingers. With ten, the slow corner still stopped there with a 2 us step limit, and a 0.2 us
 limit runs through.
 
+**Noise of the booster input and of M_F, second pass.** The noise-by-device target at the fast
+corner gave 404 e- for the channel, with the n booster input M5 at 165 e- (almost all flicker),
+M_F at 136, R_0 at 133 and M1 at 106. M5 is now a stack of five 0.15/0.15 um stages (M5A to M5E,
+50 fingers each), M_F and the 16 M_PZ units are 0.15/20 um, and the booster couplings and
+pseudo-resistor currents were rescaled as the entries below explain. The table gives ENC in e- rms
+from the noise-by-device target (schematic) at each corner, before and after the change. Every
+row other than the channel total adds its devices in quadrature.
+
+| Source | slow before | slow after | tt before | tt after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| M5 (five stages after) | 77 | 16 | 115 | 23 | 165 | 34 |
+| M5L | 17 | 15 | 25 | 21 | 37 | 30 |
+| M5 and M5L | 79 | 22 | 118 | 32 | 169 | 45 |
+| M_F | 89 | 35 | 111 | 54 | 136 | 82 |
+| M1 | 96 | 96 | 100 | 100 | 106 | 106 |
+| M_PZ, 16 units | 22 | 9 | 27 | 14 | 34 | 21 |
+| booster pseudo-resistors | 5 | 2 | 10 | 3 | 28 | 6 |
+| splitter MS1 | 28 | 27 | 29 | 28 | 31 | 30 |
+| RF1, RF2 | 35 | 34 | 35 | 34 | 36 | 35 |
+| every csa device | 164 | 120 | 200 | 132 | 251 | 154 |
+| channel | 343 | 324 | 365 | 331 | 404 | 348 |
+
+The other figures after the change come from `signoff sim` on the schematic, except the two
+levels, which are the operating point of a study run of the same netlists:
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| R_F, feedback bench (MOhm) | 195.9 | 86.9 | 36.7 |
+| C_F seen by the feedback bench (fF) | 549 | 498 | 448 |
+| drain of M1 (V) | 0.184 | 0.185 | 0.201 |
+| IN less VIN_REF (mV) | 0.3 | 1.1 | -0.8 |
+| pm_csa (deg), CSA loop gain at 100 kHz (dB) | 88.4, 48.5 | 88.5, 50.2 | 89.8, 49.2 |
+| pm_boost_n (deg), gain (dB), corner (Hz) | 63.8, 31.8, 1910 | 66.3, 31.3, 2843 | 69.6, 29.0, 3764 |
+| pm_boost_p (deg), gain (dB), corner (Hz) | 95.1, 18.4, 764 | 95.4, 18.5, 1252 | 95.6, 18.5, 3235 |
+| startup_bias, startup_boosters (us) | 35.9, 209.2 | 28.2, 116.7 | 22.2, 75.4 |
+| peaking time (ns), undershoot (%) | 476.8, 0.64 | 395.8, 0.63 | 324.2, 0.62 |
+| psr (fC) | 0.27 | 0.23 | 0.24 |
+| slow peak at 40 fC (mV) | 183.3 | 202.0 | 217.9 |
+| noise bench, enc_schematic_e | 324.4 | 331.6 | 348.2 |
+
+Power is 2.536 mW at tt (power bench), undershoot over 10 mismatch samples is 0.646% at worst
+(pulse bench, tt), and the schematic INL at the fast corner is 0.077 %FS (linearity bench).
+Because R_F is now 37 to 196 MOhm, tau_F reaches about 108 us at the slow corner. The start-up
+figure at slow is CSA_OUT settling through tau_F, a test-mode cool-down of five tau_F needs about
+540 us there, and the baseline shift at a given rate grows with R_F.
+
+**M_F's noise looked like that of half its resistance.** The feedback bench gives R_F = 22.4 MOhm
+at tt for the first 0.5/20 um device, yet its channel noise at IN was that of 12 MOhm. The kit's
+PSP parameters set the thermal noise factor FNT to 1.85, so at V_DS = 0 the channel noise is
+1.85 times 4kT/R_F. The noise target for M_F therefore needs R_F near 30 MOhm at the fast corner,
+not 24.
+
+**A longer M_F made its noise worse.** With 0.5/40 um, R_F rose to 28 MOhm at fast, but M_F went
+from 136 to 156 e- (study run of the feedback bench's circuit with .noise on SLOW_OUT, fast corner,
+csa with that M_F). Its gate-induced part grows as R C^2 of the channel line, eight times for twice
+the length. Narrowing the channel lowers R's share and C together. 0.25/20 um gave 104 e-,
+0.15/15 um 95 e-, 0.15/20 um 85 e- and 0.15/25 um 81 e- in the same study, and 0.15/20 um was
+kept for its margin on R_F.
+
+**A narrow M_F spreads R_F over the corners.** VFB comes from replica fingers of 0.5/20 um in the
+bias block, and a 0.15 um channel does not track them. R_F of the 0.15/20 um device runs 196, 87
+and 37 MOhm at slow, tt and fast against 35, 22 and 14 MOhm for the 0.5/20 um one (feedback
+bench). The spread was 2.3 times for 0.5 um, 2.9 for 0.3 um, 4.2 for 0.2 um and 6.3 for 0.15 um
+(operating-point study of single devices at each corner's IN, VFB and VWELL). The replica also
+holds M_F about 20 mV below its threshold (moderate inversion, 2.8% of R per mV), not at 0.1 V of
+overdrive. At 0.1 V with R_F of 24 MOhm at fast, the channel would have to be about 70 um long, and
+its gate-induced noise would take M_F far over its target, so we kept moderate inversion and rely on
+the longer tau_F for the undershoot. Replica fingers of the same 0.15/20 um geometry in the VFB
+generator would bring the spread back to that of the generator.
+
+**Longer booster inputs lost the V_GS tracking.** Ten times the area at L = 0.6 to 1.2 um moved
+V_GS by -135 to +29 mV over the corners against the 0.15/0.15 unit, because short channels carry
+the halo implant (operating point of diodes at the corner's M5 current). 100 fingers at L = 0.15 um
+dropped V_GS by 150 to 244 mV. Stages of 0.15/0.15 um units in series track the unit instead. Six
+or eight stages of ten fingers per stage sat 20 to 24 mV above it at every corner, and k stages
+have 1/k of its flicker noise.
+
+**An eight-stage booster input leaked off its operating point.** Eight stages of 80 fingers cut M5
+to about 28 e-, but 14 um^2 of gate leaks about 50 pA at the fast corner, more than the 30 pA at
+which the pseudo-resistor devices saturate. G5 sat 63 mV below BOOSTN and the drain of M1 rose to
+0.244 V (study run of the channel, fast corner). Five stages leak about 19 pA. The pseudo-resistor
+replica current is now 25 nA (MRNI of four fingers), so the devices carry four times more before
+they saturate, and CCN is 3 pF to keep the corner. G5 now sits 11 mV below BOOSTN at fast.
+
+**The stacked booster had too much gain for its corner and margin.** Its output resistance raised
+the n booster gain from 18 to 22.5 dB up to 29 to 32 dB, the corner to 5.4 kHz at fast and the
+margin at slow to 44.7 deg (loop_boost_n, study runs). CCN of 3 pF brings the corner to 1.9 to 3.8 kHz, and 100 fF
+from BOOSTN to VSS moves the booster's crossing below the pole at the drain of M1, which gives 64
+to 70 deg.
+
+**The p booster corner was 488 Hz at slow and 4.9 kHz at fast.** The replica diode MRPR carried so
+little current per finger that its V_GS was only 9.5 mV at the fast corner, far from saturation, so
+the pseudo-resistors conducted 3.7 times more than the replica meant there. MRPI now has four
+fingers, which saturates the replica at every corner, and CCP is 1.25 pF to centre the corner, which
+is 764 to 3235 Hz (loop_boost_p).
+
 ## Simulation
 
 **Newton does not find the operating point of the channel at every corner.** The nano-ampere
