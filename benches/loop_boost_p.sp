@@ -5,7 +5,8 @@ vss VSS 0 0
 * bias and amplifier
 xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
 cdet IN VSS 2p
-xcsa VDD VSS IN FB OUT POR VFB VWELL BOOSTN CASN BOOSTP CASP IB_CSA csa
+xcsa VDD VSS IN FB OUT POR VFB VWELL BOOSTN CASN BOOSTP CASP IB_CSA VBPF VBP4 VBP4F csa
+xcsa_filter VDD VSS IB_CSA VBPF VBP4 VBP4F csa_filter
 vjoinf IN FB 0
 vjoinn CASN BOOSTN 0
 
@@ -27,7 +28,7 @@ iinj VSS CASP dc 0 ac 0
 
 * Starting guesses only. The quasi-floating gates and the 24 MOhm feedback leave Newton
 * without a gradient from a cold start, so the operating point is seeded near its solution.
-.nodeset v(xbias.NA)=0.57 v(xbias.NB)=0.35 v(IB_CSA)=0.5 v(xbias.IBR)=0.5 v(xcsa.VBPF)=0.5 v(xcsa.VBP4)=0.6 v(xcsa.VBP4F)=0.6
+.nodeset v(xbias.NA)=0.57 v(xbias.NB)=0.35 v(IB_CSA)=0.5 v(xbias.IBR)=0.5 v(VBPF)=0.5 v(VBP4)=0.6 v(VBP4F)=0.6
 .nodeset v(VIN_REF)=0.57 v(VPARK)=0.57 v(VWELL)=0.57 v(VFB)=0.24 v(POR)=0 v(xbias.PC)=1.0
 .nodeset v(IN)=0.57 v(FB)=0.57 v(OUT)=0.57 v(BOOSTN)=0.65 v(CASN)=0.65 v(BOOSTP)=0.45 v(CASP)=0.45
 .nodeset v(xcsa.G5)=0.65 v(xcsa.G6)=0.45 v(xcsa.SP)=0.45 v(xcsa.D1)=0.16 v(xcsa.S3)=0.93 v(xcsa.SPL)=0.77

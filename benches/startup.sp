@@ -13,7 +13,8 @@ vib_diff ib_diff ib_diff_b 0
 vib_bt1 ib_bt1 ib_bt1_b 0
 vib_bt2 ib_bt2 ib_bt2_b 0
 vib_fast ib_fast ib_fast_b 0
-xcsa vdd 0 in in csa_out por vfb vwell boost_n boost_n boost_p boost_p ib_csa csa
+xcsa vdd 0 in in csa_out por vfb vwell boost_n boost_n boost_p boost_p ib_csa vbpf vbp4 vbp4f csa
+xcsa_filter vdd 0 ib_csa vbpf vbp4 vbp4f csa_filter
 xpzc csa_out pz vfb vwell 0 pzc
 xslow vdd 0 pz vin_ref vref2 ib_diff ib_bt1 ib_bt2 slow_out slow_shaper
 xfast vdd 0 csa_out vin_ref ib_fast fast_out fast_shaper

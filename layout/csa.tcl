@@ -51,9 +51,13 @@ set devices {
     mnd    nmos 0.5  1    10  1  VBN    VBN    VSS    VSS
     mdn1   nmos 0.5  1    1   1  VDP    VBN    VSS    VSS
     mdp    pmos 0.5  1    20  8  VDP    VDP    VDD    VDD
-    mrni   pmos 0.5  1    1   1  PRN    VDP    VDD    VDD
-    mrpi   pmos 0.5  1    1   1  PRP    VDP    VDD    VDD
-    m5     nmos 0.15 0.15 10  1  BOOSTN G5     VSS    VSS
+    mrni   pmos 0.5  1    4   1  PRN    VDP    VDD    VDD
+    mrpi   pmos 0.5  1    4   1  PRP    VDP    VDD    VDD
+    m5a    nmos 0.15 0.15 50  1  BOOSTN G5     S5A    VSS
+    m5b    nmos 0.15 0.15 50  1  S5A    G5     S5B    VSS
+    m5c    nmos 0.15 0.15 50  1  S5B    G5     S5C    VSS
+    m5d    nmos 0.15 0.15 50  1  S5C    G5     S5D    VSS
+    m5e    nmos 0.15 0.15 50  1  S5D    G5     VSS    VSS
     m5l    pmos 5    2    10  1  BOOSTN VBPF   VDD    VDD
     mrn1   nmos 0.15 20   1   1  RN1    PRN    G5     VSS
     mrn2   nmos 0.15 20   1   1  RN2    PRN    RN1    VSS
@@ -61,7 +65,11 @@ set devices {
     mrn4   nmos 0.15 20   1   1  BOOSTN PRN    RN3    VSS
     mswn   nmos 0.3  0.13 1   1  BOOSTN POR    G5     VSS
     mswnp  pmos 0.3  0.13 1   1  BOOSTN PORB   G5     VDD
-    m5r    nmos 0.15 0.15 1   1  SN     SN     VSS    VSS
+    m5ra   nmos 0.15 0.15 5   1  SN     SN     R5A    VSS
+    m5rb   nmos 0.15 0.15 5   1  R5A    SN     R5B    VSS
+    m5rc   nmos 0.15 0.15 5   1  R5B    SN     R5C    VSS
+    m5rd   nmos 0.15 0.15 5   1  R5C    SN     R5D    VSS
+    m5re   nmos 0.15 0.15 5   1  R5D    SN     VSS    VSS
     m5rl   pmos 5    2    1   1  SN     VBPF   VDD    VDD
     mrnr   nmos 0.15 20   10  20 PRN    PRN    SN     VSS
     m6     pmos 0.5  0.2  1   1  BOOSTP G6     VDD    VDD
@@ -76,7 +84,7 @@ set devices {
     mrpr   nmos 0.15 20   10  32 PRP    PRP    SP     VSS
     mip    pmos 0.6  0.13 1   1  PORB   POR    VDD    VDD
     min    nmos 0.3  0.13 1   1  PORB   POR    VSS    VSS
-    mf     pmos 0.5  20   1   1  OUT    VFB    FB     VWELL
+    mf     pmos 0.15 20   1   1  OUT    VFB    FB     VWELL
 }
 foreach {name kind w l nf rows drain gate source body} $devices {
     set device($name) [list $kind $w $l $nf $rows $drain $gate $source $body]
@@ -86,8 +94,9 @@ foreach {name kind w l nf rows drain gate source body} $devices {
 # one pole-zero unit
 set capacitors {
     cf     18.2 1 FB OUT
-    ccn    18.2 1 G5 D1
-    ccp    18.2 1 G6 S3
+    ccn    22.3 4 G5 D1
+    ccp    28.8 1 G6 S3
+    cbn    8.2  1 BOOSTN VSS
 }
 
 # Arrays (rows above 1) only for fingers of 1 um or longer, because the gate wire of an array runs
@@ -95,7 +104,7 @@ set capacitors {
 # rows from the bottom; NAME/K is copy K of a device, and copies of one device are joined in parallel
 set rows {
     {m1dum/1 m1 m1dum/2 m2 m6l m6rl mn4 mnc mnd mdn1 mswn mswpn min}
-    {m5 m5r m6r m6}
+    {m5a m5b m5c m5d m5e m5ra m5rb m5rc m5rd m5re m6r m6}
     {mrn1 mrn2 mrn3 mrn4 mrp4 mrp3 mrp2 mrp1}
 }
 lappend rows {mrnr} {mrpr} {m3 m4 mp4d mpd mpdc mpc mpn mrni mrpi} \

@@ -6,7 +6,8 @@
 xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
 
 * charge amplifier, every loop closed
-xcsa VDD VSS IN IN CSA_OUT POR VFB VWELL BOOST_N BOOST_N BOOST_P BOOST_P IB_CSA csa
+xcsa VDD VSS IN IN CSA_OUT POR VFB VWELL BOOST_N BOOST_N BOOST_P BOOST_P IB_CSA VBPF VBP4 VBP4F csa
+xcsa_filter VDD VSS IB_CSA VBPF VBP4 VBP4F csa_filter
 
 * slow path
 xpzc CSA_OUT PZ VFB VWELL VSS pzc

@@ -17,6 +17,9 @@ C {ipin.sym} -400 360 0 0 {name=p10 lab=CASN}
 C {opin.sym} -400 400 0 0 {name=p11 lab=BOOSTP}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=CASP}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=IB_CSA}
+C {iopin.sym} -400 520 0 0 {name=p14 lab=VBPF}
+C {iopin.sym} -400 560 0 0 {name=p15 lab=VBP4}
+C {iopin.sym} -400 600 0 0 {name=p16 lab=VBP4F}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.15u w=80u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=D1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
@@ -63,21 +66,6 @@ C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=VBPC}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=D1}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VDD}
 T {splitter cascode} 2140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RF1 w=0.5e-6 l=1000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 -30 0 0 {name=l33 lab=IB_CSA}
-C {lab_pin.sym} 2400 30 0 0 {name=l34 lab=VBPF}
-T {517 kOhm, 5 us with CF1, filters bias noise off the splitter and booster loads} 2440 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 0 0 0 {name=CF1 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
-C {lab_pin.sym} 2700 -30 0 0 {name=l35 lab=VBPF}
-C {lab_pin.sym} 2700 30 0 0 {name=l36 lab=VDD}
-T {10 pF to the source rail} 2740 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RF2 w=0.5e-6 l=1000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l37 lab=VBP4}
-C {lab_pin.sym} 0 330 0 0 {name=l38 lab=VBP4F}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CF2 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 270 0 0 {name=l39 lab=VBP4F}
-C {lab_pin.sym} 300 330 0 0 {name=l40 lab=VDD}
-T {517 kOhm and 10 pF to the source rail, 5 us} 340 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPD l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 580 300 0 0 {name=l42 lab=IB_CSA}
@@ -279,30 +267,6 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l180 lab=VFB}
 C {lab_pin.sym} 2420 1230 0 0 {name=l181 lab=OUT}
 C {lab_pin.sym} 2420 1200 0 0 {name=l182 lab=VWELL}
 T {R_F of 37 MOhm at fast, 0.15 um wide to keep the channel capacitance small, M_PZ units equal} 2440 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 1200 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2700 1170 0 0 {name=l183 lab=IN}
-C {lab_pin.sym} 2700 1230 0 0 {name=l184 lab=VSS}
-T {wire} 2740 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l185 lab=D1}
-C {lab_pin.sym} 0 1530 0 0 {name=l186 lab=VSS}
-T {wire} 40 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1500 0 0 {name=CP3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 1470 0 0 {name=l187 lab=OUT}
-C {lab_pin.sym} 300 1530 0 0 {name=l188 lab=VSS}
-T {wire} 340 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=CP4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1470 0 0 {name=l189 lab=S3}
-C {lab_pin.sym} 600 1530 0 0 {name=l190 lab=VSS}
-T {wire} 640 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1500 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 1470 0 0 {name=l191 lab=G5}
-C {lab_pin.sym} 900 1530 0 0 {name=l192 lab=VSS}
-T {wire} 940 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 0 {name=l193 lab=G6}
-C {lab_pin.sym} 1200 1530 0 0 {name=l194 lab=VSS}
-T {wire} 1240 1430 0 0 0.2 0.2 {}
 T {booster load, 100 uA} 940 530 0 0 0.2 0.2 {}
 T {rest of the M5 stack} 40 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M5B l=0.15u w=7.5u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
