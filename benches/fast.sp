@@ -5,8 +5,8 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 xdetector in detector charge=40f start=2u
-xidle vdd vinjh vinjl inj park testmode_idle
-xtb vdd in slow_out fast_out vinjh vinjl inj park testbed
+xidle vdd vinjh vinjl park inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 testmode_idle
+xtb vdd in slow_out fast_out vinjh vinjl park inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 testbed
 
 .control
 * Newton finds no operating point at some corners, and at the slow one it can land on a state

@@ -151,41 +151,68 @@ def supply(folder):
     return {"psr_fc": charge * 1e15, "psr_worst_hz": float(frequency[worst])}
 
 
-def testmode(folder):
-    """Injection peaks against detector peaks of the same nominal charge.
+PATTERNS = ("1000", "1100", "1010")
+PULSE_WINDOW = 2e-6
 
-    For each step (the suffix of the file names), det_ holds a detector pulse, single_ one injection,
-    and double_ the pattern 1100; the second injection is double_ less single_.
+
+def window(time, signal, start):
+    """The record up to PULSE_WINDOW after start, so that the end of a pattern stays out of the peak."""
+    keep = time <= start + PULSE_WINDOW
+    return time[keep], signal[keep]
+
+
+def pattern_record(folder, pattern, charge):
+    """Slow output of one playback and the rising edge of each pattern bit, checked against the pattern.
+
+    Bit k of the pattern (MSB first) must rise exactly once if set and never if clear, each set bit
+    after the one before it, and POR must stay released over the whole record.
     """
-    steps = sorted(path.name[len("det_"):] for path in Path(folder).glob("det_*.txt"))
-    if not steps:
-        raise MeasureError(f"{folder}: no det_*.txt records")
+    table, path = load(folder, f"pattern_{pattern}_{charge}.txt")
+    time = column(table, "time", path)
+    if np.max(column(table, "por", path)) > POR_RELEASED:
+        raise MeasureError(f"{path}: POR asserted during the pattern")
+    threshold = 0.5 * np.max(column(table, "vdd", path))
+    edges = {}
+    for bit, value in enumerate(pattern):
+        rising = edge_times(time, column(table, f"inj{bit}", path), threshold)
+        if rising.size != int(value):
+            raise MeasureError(f"{path}: inj{bit} rises {rising.size} times, pattern {pattern} asks {value}")
+        if rising.size:
+            edges[bit] = float(rising[0])
+    order = [edges[bit] for bit in sorted(edges)]
+    if any(later <= earlier for earlier, later in zip(order, order[1:])):
+        raise MeasureError(f"{path}: pattern bits do not rise in order")
+    return time, column(table, "slow", path), edges
+
+
+def testmode(folder):
+    """Injection peaks against detector peaks of this corner's C_INJ times the step.
+
+    For each charge (the suffix of detector_*.txt) the first injection is read from the pattern 1000
+    against the baseline before it, and the second injections of 1100 and 1010 from each record less
+    the record of 1000.
+    """
+    charges = sorted(path.stem[len("detector_"):] for path in Path(folder).glob("detector_*.txt"))
+    if not charges:
+        raise MeasureError(f"{folder}: no detector_*.txt records")
     figures, errors = {}, []
-    for step in steps:
-        _, _, time, start, slow, _ = detector_pulse(folder, "det_" + step)
-        reference = measure.pulse_peak(time, slow, start)[0]
+    for charge in charges:
+        _, _, time, start, slow, _ = detector_pulse(folder, f"detector_{charge}.txt")
+        reference = measure.pulse_peak(*window(time, slow, start), start)[0]
 
-        single, single_path = load(folder, "single_" + step)
-        double, double_path = load(folder, "double_" + step)
-        single_time = column(single, "time", single_path)
-        single_slow = column(single, "slow", single_path)
-        threshold = 0.5 * np.max(column(single, "vdd", single_path))
-        edges = edge_times(single_time, column(single, "inj", single_path), threshold)
-        if edges.size != 1:
-            raise MeasureError(f"{single_path}: {edges.size} injection edges, one expected")
-        first = measure.pulse_peak(single_time, single_slow, edges[0])[0]
+        records = {pattern: pattern_record(folder, pattern, charge) for pattern in PATTERNS}
+        single_time, single_slow, single_edges = records["1000"]
+        peaks = {"single": measure.pulse_peak(*window(single_time, single_slow, single_edges[0]), single_edges[0])[0]}
+        for pattern, bit in (("1100", 1), ("1010", 2)):
+            time, slow, edges = records[pattern]
+            if abs(edges[0] - single_edges[0]) > 5e-9:
+                raise MeasureError(f"pattern {pattern} at {charge} starts apart from 1000")
+            difference = slow - np.interp(time, single_time, single_slow)
+            peaks[f"second_{pattern}"] = measure.pulse_peak(*window(time, difference, edges[bit]), edges[bit])[0]
 
-        double_time = column(double, "time", double_path)
-        edges = edge_times(double_time, column(double, "inj", double_path), threshold)
-        if edges.size != 2:
-            raise MeasureError(f"{double_path}: {edges.size} injection edges, two expected")
-        difference = column(double, "slow", double_path) - np.interp(double_time, single_time, single_slow)
-        second = measure.pulse_peak(double_time, difference, edges[1])[0]
-
-        name = Path(step).stem
-        for label, peak in (("single", first), ("second", second)):
+        for label, peak in peaks.items():
             error = (peak / reference - 1) * 100
-            figures[f"error_{label}_{name}_pct"] = error
+            figures[f"error_{label}_{charge}_pct"] = error
             errors.append(abs(error))
     figures["error_pct"] = max(errors)
     return figures
@@ -201,16 +228,33 @@ def power(folder):
     return {"power_mw": float(np.trapezoid(watts[settled], time[settled]) / np.ptp(time[settled])) * 1e3}
 
 
+def released(time, por):
+    """Time at which POR last falls through its release level."""
+    falling = np.nonzero((por[:-1] > POR_RELEASED) & (por[1:] <= POR_RELEASED))[0]
+    if falling.size == 0 or por[-1] > POR_RELEASED:
+        raise MeasureError("POR never releases in the record")
+    return float(time[falling[-1] + 1])
+
+
 def startup(folder):
+    """Settling of the bias currents and CSA nodes, and how far the top plates sit from VPARK."""
     table, path = load(folder, "startup.txt")
     time = column(table, "time", path)
+    tops = [name for name in table if name.startswith("top")]
+    if len(tops) != 8:
+        raise MeasureError(f"{path}: {len(tops)} top-plate columns, eight expected")
+    parking = set(tops) | {"por", "vpark"}
     currents = [name for name in table if name.startswith("ib_")]
-    nodes = [name for name in table if name not in currents and name != "time"]
+    nodes = [name for name in table if name not in currents and name not in parking and name != "time"]
     if not currents or not nodes:
         raise MeasureError(f"{path}: needs ib_* currents and CSA node voltages")
     bias = max(measure.settle_time(time, table[name], 0.05 * abs(table[name][-1])) for name in currents)
     csa = max(measure.settle_time(time, table[name], 0.010) for name in nodes)
-    return {"bias_us": bias * 1e6, "csa_us": csa * 1e6}
+
+    after = time >= released(time, column(table, "por", path))
+    vpark = column(table, "vpark", path)[after]
+    park_error = max(np.max(np.abs(table[name][after] - vpark)) for name in tops)
+    return {"bias_us": bias * 1e6, "csa_us": csa * 1e6, "park_error_mv": park_error * 1e3}
 
 
 def loop(folder, gain_at=None, corner=False):

@@ -1,6 +1,6 @@
 * PUDEX channel top
 
-.subckt pudex VDD VSS IN SLOW_OUT FAST_OUT VINJH VINJL INJ PARK
+.subckt pudex VDD VSS IN SLOW_OUT FAST_OUT VINJH VINJL PARK INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7
 
 * references and bias currents
 xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
@@ -15,7 +15,7 @@ xslow VDD VSS PZ VIN_REF VREF2 IB_DIFF IB_BT1 IB_BT2 SLOW_OUT slow_shaper
 * fast path
 xfast VDD VSS CSA_OUT VIN_REF IB_FAST FAST_OUT fast_shaper
 
-* test charge
-xinject VDD VSS IN VPARK VINJH VINJL INJ PARK inject
+* test charge, eight units parked by POR
+xinject VDD VSS IN VPARK VINJH VINJL POR PARK INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7 inject
 
 .ends pudex

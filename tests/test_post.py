@@ -121,33 +121,96 @@ def test_supply_takes_the_worst_frequency(tmp_path, worst):
     assert figures["psr_worst_hz"] == pytest.approx(frequency[worst])
 
 
-def make_testmode_files(folder, single_gain, second_gain, step="q40.txt"):
-    charge, start = 40e-15, 2e-6
-    time = grid(5e-6, start)
-    vdd = np.full_like(time, 1.2)
-    write(folder / f"det_{step}", {"time": time, "slow": 0.4 + shaped(time, start, 5e12 * charge),
-                                   "idet": detector(time, start, charge), "por": np.zeros_like(time)})
-    inj_one = np.where((time >= start) & (time < start + 50e-9), 1.2, 0)
-    inj_two = inj_one + np.where((time >= start + 100e-9) & (time < start + 150e-9), 1.2, 0)
-    first = shaped(time, start, single_gain * 5e12 * charge)
-    second = shaped(time, start + 100e-9, second_gain * 5e12 * charge)
-    write(folder / f"single_{step}", {"time": time, "slow": 0.4 + first, "inj": inj_one, "vdd": vdd})
-    write(folder / f"double_{step}", {"time": time, "slow": 0.4 + first + second, "inj": inj_two, "vdd": vdd})
+FIRE, CYCLE = 4.2e-6, 100e-9
 
 
-@pytest.mark.parametrize("single, second, worst", [(1.01, 0.97, 3.0), (0.97, 1.01, 3.0), (1.02, 1.005, 2.0)])
-def test_testmode_takes_the_worst_injection(tmp_path, single, second, worst):
-    make_testmode_files(tmp_path, single, second)
+def inj_column(time, cycle_index, set_bit):
+    return np.where(set_bit & (time >= FIRE + cycle_index * CYCLE), 1.2, 0.0)
+
+
+def make_testmode_files(folder, gains, charge=10e-15, suffix="10fc", por=0.0):
+    """Detector record and the three pattern records, with the injections scaled by gains.
+
+    gains holds the first injection and the second ones of 1100 and 1010, each against the
+    detector's peak. Every record ends with a larger bump well after the pulses, as park rising
+    at the end of the tail would give.
+    """
+    time = grid(8e-6, FIRE)
+    height = 5e12 * charge
+    bump = shaped(time, FIRE + 3e-6, 2 * height)
+    write(folder / f"detector_{suffix}.txt", {"time": time, "slow": 0.4 + shaped(time, FIRE, height),
+                                              "idet": detector(time, FIRE, charge), "por": np.zeros_like(time)})
+    first = shaped(time, FIRE, gains[0] * height)
+    seconds = {"1000": 0, "1100": shaped(time, FIRE + CYCLE, gains[1] * height),
+               "1010": shaped(time, FIRE + 2 * CYCLE, gains[2] * height)}
+    for pattern, second in seconds.items():
+        columns = {"time": time, "slow": 0.4 + first + second + bump}
+        for bit, value in enumerate(pattern):
+            columns[f"inj{bit}"] = inj_column(time, bit, value == "1")
+        columns["vdd"] = np.full_like(time, 1.2)
+        columns["por"] = np.full_like(time, por)
+        write(folder / f"pattern_{pattern}_{suffix}.txt", columns)
+
+
+def test_testmode_reads_each_injection(tmp_path):
+    make_testmode_files(tmp_path, (1.01, 0.98, 1.005))
     figures = post.testmode(tmp_path)
-    assert figures["error_pct"] == pytest.approx(worst, abs=0.05)
-    assert figures["error_single_q40_pct"] == pytest.approx((single - 1) * 100, abs=0.05)
+    assert figures["error_single_10fc_pct"] == pytest.approx(1.0, abs=0.05)
+    assert figures["error_second_1100_10fc_pct"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["error_second_1010_10fc_pct"] == pytest.approx(0.5, abs=0.05)
+    assert figures["error_pct"] == pytest.approx(2.0, abs=0.05)
 
 
-def test_testmode_refuses_a_missing_second_edge(tmp_path):
-    make_testmode_files(tmp_path, 1.0, 1.0)
-    single = (tmp_path / "single_q40.txt").read_text()
-    (tmp_path / "double_q40.txt").write_text(single)
-    with pytest.raises(post.MeasureError, match="two expected"):
+@pytest.mark.parametrize("gains, worst", [((0.97, 1.01, 1.0), 3.0), ((1.01, 0.97, 1.0), 3.0),
+                                          ((1.0, 1.01, 1.04), 4.0), ((1.04, 1.0, 1.01), 4.0)])
+def test_testmode_takes_the_worst_injection(tmp_path, gains, worst):
+    make_testmode_files(tmp_path, gains)
+    assert post.testmode(tmp_path)["error_pct"] == pytest.approx(worst, abs=0.05)
+
+
+def test_testmode_takes_the_worst_charge(tmp_path):
+    make_testmode_files(tmp_path, (1.0, 1.01, 1.0), charge=10e-15, suffix="10fc")
+    make_testmode_files(tmp_path, (1.0, 1.0, 0.975), charge=40e-15, suffix="40fc")
+    figures = post.testmode(tmp_path)
+    assert figures["error_second_1010_40fc_pct"] == pytest.approx(-2.5, abs=0.05)
+    assert figures["error_pct"] == pytest.approx(2.5, abs=0.05)
+
+
+def test_testmode_needs_every_pattern(tmp_path):
+    make_testmode_files(tmp_path, (1.0, 1.0, 1.0))
+    (tmp_path / "pattern_1010_10fc.txt").unlink()
+    with pytest.raises(post.MeasureError, match="missing"):
+        post.testmode(tmp_path)
+
+
+def test_testmode_refuses_a_record_of_another_pattern(tmp_path):
+    make_testmode_files(tmp_path, (1.0, 1.0, 1.0))
+    (tmp_path / "pattern_1100_10fc.txt").write_text((tmp_path / "pattern_1000_10fc.txt").read_text())
+    with pytest.raises(post.MeasureError, match="inj1 rises 0 times"):
+        post.testmode(tmp_path)
+
+
+def test_testmode_refuses_swapped_bits(tmp_path):
+    make_testmode_files(tmp_path, (1.0, 1.0, 1.0))
+    path = tmp_path / "pattern_1100_10fc.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("inj0 inj1", "inj1 inj0")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(post.MeasureError, match="in order"):
+        post.testmode(tmp_path)
+
+
+def test_testmode_refuses_por_during_a_pattern(tmp_path):
+    make_testmode_files(tmp_path, (1.0, 1.0, 1.0), por=1.2)
+    with pytest.raises(post.MeasureError, match="POR"):
+        post.testmode(tmp_path)
+
+
+def test_testmode_refuses_a_garbled_record(tmp_path):
+    make_testmode_files(tmp_path, (1.0, 1.0, 1.0))
+    path = tmp_path / "pattern_1010_10fc.txt"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(post.MeasureError, match="unreadable"):
         post.testmode(tmp_path)
 
 
@@ -158,16 +221,54 @@ def test_power_of_a_steady_current(tmp_path):
     assert post.power(tmp_path)["power_mw"] == pytest.approx(2.4, rel=1e-3)
 
 
+def startup_columns(time, offsets=None, release=100e-6):
+    """Settled start-up record whose top plates sit on VPARK after POR releases, less offsets.
+
+    Before the release every top plate sits 0.3 V off, which the park figure must leave out.
+    """
+    columns = {"time": time, "ib_diff": 10e-6 * (1 - np.exp(-time / 2e-6)),
+               "ib_fast": 10e-6 * (1 - np.exp(-time / 2e-6)), "csa_out": 0.5 + 0.3 * np.exp(-time / 20e-6)}
+    vpark = 0.55 * (1 - np.exp(-time / 5e-6))
+    columns["por"] = np.where(time < release, 1.2, 0.0)
+    columns["vpark"] = vpark
+    for unit in range(8):
+        columns[f"top{unit}"] = vpark + np.where(time < release, 0.3, (offsets or {}).get(unit, 0.0))
+    return columns
+
+
 @pytest.mark.parametrize("slow_current", ["ib_diff", "ib_fast"])
 def test_startup_takes_the_slowest_current(tmp_path, slow_current):
     time = np.linspace(0, 2e-3, 200001)
-    columns = {"time": time, "ib_diff": 10e-6 * (1 - np.exp(-time / 2e-6)),
-               "ib_fast": 10e-6 * (1 - np.exp(-time / 2e-6)), "csa_out": 0.5 + 0.3 * np.exp(-time / 20e-6)}
+    columns = startup_columns(time)
     columns[slow_current] = 10e-6 * (1 - np.exp(-time / 8e-6))
     write(tmp_path / "startup.txt", columns)
     figures = post.startup(tmp_path)
     assert figures["bias_us"] == pytest.approx(8 * math.log(20), rel=2e-3)
     assert figures["csa_us"] == pytest.approx(20 * math.log(30), rel=2e-3)
+    assert figures["park_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offsets, worst", [({0: 4e-3, 7: -1e-3}, 4), ({0: 1e-3, 7: -4e-3}, 4), ({3: 2.5e-3}, 2.5)])
+def test_startup_takes_the_worst_top_plate(tmp_path, offsets, worst):
+    time = np.linspace(0, 2e-3, 20001)
+    write(tmp_path / "startup.txt", startup_columns(time, offsets))
+    assert post.startup(tmp_path)["park_error_mv"] == pytest.approx(worst, rel=1e-6)
+
+
+def test_startup_needs_por_released(tmp_path):
+    time = np.linspace(0, 2e-3, 20001)
+    write(tmp_path / "startup.txt", startup_columns(time, release=3e-3))
+    with pytest.raises(post.MeasureError, match="POR never releases"):
+        post.startup(tmp_path)
+
+
+def test_startup_needs_every_top_plate(tmp_path):
+    time = np.linspace(0, 2e-3, 20001)
+    columns = startup_columns(time)
+    del columns["top5"]
+    write(tmp_path / "startup.txt", columns)
+    with pytest.raises(post.MeasureError, match="seven|7 top-plate"):
+        post.startup(tmp_path)
 
 
 def test_loop_reads_margin_and_gain(tmp_path):

@@ -129,6 +129,19 @@ about 258 Ohm/sq and 70 Ohm for the two heads.
 
 ## Injection
 
+The test charge comes from eight inject_unit cells, one for each bit of the pattern. Each unit
+holds a 100 fF cap_cmim whose top plate sits on VPARK in normal operation and on IN for the whole
+of a pattern, while its bottom plate steps once from VINJL to VINJH at its own pattern cycle. No top
+plate moves between injections, so the VPARK level and the top-plate switch charge stay out of
+every injection. POR counts as PARK inside each unit, so the top plates are parked from power-up
+whatever the PARK pin does.
+
+| Pin | Normal operation | Pattern |
+|---|---|---|
+| PARK | high | low from the lead-in to the end of the tail |
+| INJ0 to INJ7 | low | INJk rises at pattern cycle k if bit k is set and is held |
+| VINJH, VINJL | any level from 0.1 V to VDD - 0.2 V | VINJH - VINJL = Q / 100 fF |
+
 **An nMOS-only top-plate switch is off at the slow corner.** At ss, -20 C and 1.08 V with IN at
 0.70 V it measured 640 MOhm because of body effect. Both top-plate switches are transmission gates
 whose pMOS well sits on VPARK, so no VDD well touches IN.
@@ -136,3 +149,45 @@ whose pMOS well sits on VPARK, so no VDD well touches IN.
 **Equal switch gates left a charge error.** Equal 0.3 um gates injected -0.03 to -0.07 fC, with
 the nMOS dominating. A 0.37 um pMOS balances the switch charge within 0.015 fC at all three
 corners.
+
+**A single capacitor parked between injections missed the test charge.** With one unit, the second
+injection of 1100 at 10 fC read 3.6 % low at tt and up to 12.7 % low over 10 mismatch samples
+(testmode bench, first-landing schematic), because the reconnected top plate carried the difference
+between the replica VPARK and IN. A replica cannot hold that difference under the 1 mV that 1 % at
+10 fC needs. With eight units and the top plates on IN for the whole pattern, the testmode bench
+gives a worst error of TT_ERR % at tt, SLOW_ERR % at slow and FAST_ERR % at fast, and MM_ERR % at
+worst over 10 samples at tt (schematic runs).
+
+**Forcing park with one gate in front of the units broke the power-up transient.** The first
+inject drove the PARK inputs of all eight units from a NOR of PARK and POR and an inverter. The
+channel bench at tt then stopped with "Transient op failed, timestep too small". Runs of that
+channel deck outside sign-off showed the failure tied to the IN switches (with their nMOS gate tied
+off, the same deck passed) and to unit logic that is not driven straight from the PARK pin. Eight
+units fed from the pin passed at all three corners. Each unit now takes POR into its own gates, a
+NOR of PARK and POR for the park side and a three-input NOR with the park gate for the IN side, and
+the channel deck passes at tt, slow and fast. The power-up transient of the whole channel stays
+sensitive to small changes of the unit: in the same trials a delay-based break-before-make, 1 fF
+wire loads on the IN switch gates, and 1.8 um series pMOS each made it fail at one corner or more.
+
+**PARK edges coupled into POR.** With the POR pMOS in the middle of each NOR stack, its channel
+swung with PARK, and the fall of PARK at the lead-in lifted POR by 143, 194 and 158 mV at tt, slow
+and fast (testmode bench), just under the 0.2 V at which the measurements refuse a record. The POR
+device now sits at the VDD end of both stacks, where its channel stays at VDD, and the same step
+lifts POR by 17 mV at slow.
+
+**The testmode bench's power-up failed at the slow corner with VINJH at 0.4 V.** Every 10 fC
+transient stopped in the power-up transient, while the 40 fC ones (VINJH at 0.7 V) ran. The bench
+now powers VINJH up at its idle 0.7 V and sets it to VINJL plus the step at 0.3 us, well before the
+lead-in, as a tester would program its pin levels after power-up.
+
+**The bottom plate must move after the top plate at a reset.** A reset raises PARK and drops INJ
+together. Four inverters of L = 1 um and two drivers hold the bottom plate back, so that it moves
+1.70, 1.90 and 1.66 ns after the IN switch opens at tt, slow and fast, and about 1.5 ns after the
+park switch closes (one unit with PARK and INJ switched in the same 0.5 ns through 200 Ohm, run
+outside sign-off).
+
+**The reference capacitance carried a mismatch draw of its own.** The detector reference uses the
+corner's C_INJ, read from a copy of the unit capacitor ramped by 50 mV. In a mismatch sample that
+copy drew its own mismatch, which the comparison would have counted against the units. The copy
+now has mm_ok=0, so it holds the corner's value (99.96 fF at tt, 109.80 fF at slow, 90.11 fF at
+fast) in every sample, and only the units' own draws count as error.
