@@ -22,7 +22,7 @@ build/.deps: requirements.txt
 netlist: $(NETLISTS)
 
 # xschem needs a .xschem folder under HOME, or it may exit 1 with no netlist
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $<

@@ -21,7 +21,7 @@ B 5 -2.5 47.5 2.5 52.5 {name=VSS dir=inout}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=INP dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=INN dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=out}
-B 5 -22.5 57.5 -17.5 62.5 {name=IB dir=inout}
+B 5 -22.5 57.5 -17.5 62.5 {name=IB dir=in}
 T {+} -55 -40 0 0 0.2 0.2 {}
 T {-} -55 20 0 0 0.2 0.2 {}
 T {@symname} -40 -8 0 0 0.2 0.2 {}
