@@ -126,3 +126,86 @@ Second reading
      - Every channel bench holds the whole channel, with the injection cell parked and its PARK pin
        driven from the same VDD.
      - ``supply`` and ``noise`` benches
+
+Review of the first landing
+---------------------------
+
+The first transistor-level cut was read against the specification, with a ``.noise`` run split by
+device at each corner. Its findings changed the architecture in two places: the test mode now
+holds eight injection units instead of one capacitor, and the CSA's noise sources were mended at
+their causes. The eight units change the test mode's topology from one capacitor stepped twice to
+eight equal capacitors stepped once each, because a replica park level cannot put a reconnected
+top plate within the 1 mV that 1% at 10 fC needs, while a top plate that stays on IN for the whole
+pattern carries no park error at all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ENC of 366, 344 and 404 e- at tt, slow and fast on the schematic, led by the n booster's
+       input flicker, M_F and R_0.
+     - serious
+     - The n booster input is a stack of five 0.15/0.15 um devices, M_F is 0.15/20 um with R_F of
+       37 to 196 MOhm over the corners, CCN is 3 pF. The extracted channel gives 333, 326 and
+       350 e-. R_0, the shaper amplifiers and the bias core are not yet changed, so the aim of
+       300 e- on the schematic is still open.
+     - ``noise`` bench, rows ``enc`` and ``enc_stretch``; ``make noise-devices``
+   * - L2
+     - The second injection of 1100 at 10 fC read 3.6% low at tt and 12.7% over 10 samples.
+     - serious
+     - Eight injection units, one for each pattern bit, with their top plates on IN for the whole
+       pattern.
+     - ``testmode`` bench, rows ``test_charge`` and ``test_charge_mismatch``
+   * - L3
+     - Peaking time within 0.7% and 1.3% of its limits at the CI corners.
+     - serious
+     - The slow path is unchanged, so the typical stays at 395.8 ns.
+     - ``pulse`` bench, row ``peaking_time``
+   * - L4
+     - Leaf schematics were device grids with no wires, and no cell had a symbol.
+     - minor
+     - The CSA is drawn with wires and every leaf cell has a symbol. The other grids remain.
+     - ``make netlist``, LVS of the drawn CSA
+   * - L5
+     - Newton finds no operating point, so a power-up transient stands in for it.
+     - minor
+     - None needed while every pulse record is refused with POR asserted.
+     - every pulse measurement
+   * - V1
+     - A pattern fired again at once piles its charge onto C_F.
+     - serious
+     - The sequencer holds TM_BUSY through a cool-down. With R_F now 196 MOhm at the slow corner,
+       five tau_F is about 540 us, more than the planned 1024 cycles.
+     - the sequencer's bench (not built yet)
+   * - V2
+     - Long bias filters break the start-up rows.
+     - serious
+     - No bias filter was lengthened, so no POR switch was needed.
+     - ``startup`` bench
+   * - V4
+     - A reset must raise park, not drop it.
+     - minor
+     - Inside each unit the bottom plate moves through a slower inverter chain than the top plate.
+     - the sequencer's bench (not built yet)
+   * - V5
+     - The VIN_REF replica's mismatch uses the whole undershoot budget.
+     - minor
+     - Kept binding. Ten samples give 0.64% at worst.
+     - row ``undershoot_mismatch``
+   * - V6
+     - Nothing parks the injection units before the sequencer is reset.
+     - minor
+     - POR forces park inside inject.
+     - ``startup`` bench, figure ``park_error_mv``
+   * - V7
+     - M_F's noise might be that of a distributed RC line.
+     - minor
+     - Mostly not. The kit's PSP model sets M_F's channel noise factor to 1.85, so M_F is made
+       narrow rather than long, which also shrinks its gate-induced noise.
+     - ``feedback`` bench (``rf_mohm``), ``make noise-devices``

@@ -287,3 +287,40 @@ corner's C_INJ, read from a copy of the unit capacitor ramped by 50 mV. In a mis
 copy drew its own mismatch, which the comparison would have counted against the units. The copy
 now has mm_ok=0, so it holds the corner's value (99.96 fF at tt, 109.80 fF at slow, 90.11 fF at
 fast) in every sample, and only the units' own draws count as error.
+
+## Layout of the charge amplifier
+
+The CSA is drawn by layout/csa.tcl from the kit's Magic generators. Every device sits in a guard
+ring, in rows. Each drain and source stripe drops on metal2 to a metal3 track of its net below the
+row, each gate rises to a track above it, and a metal4 column for each net at the left joins its
+tracks. The 10 pF bias filters moved to csa_filter, which stays a schematic. DRC, LVS and the
+extracted loop (pm_csa_drawn) are from `signoff run signoff/pudex_csa.toml`.
+
+**A via region of 0.19 um wrote no cut.** Magic insets the cut by 5 nm, so a via region must be
+0.2 um (0.62 um for TopVia1). LVS found the wires open until the regions were enlarged.
+
+**Narrow fingers broke Metal1 spacing.** On 0.15 um fingers the contact widens the diffusion, and
+with the kit's 0.22 um gate-contact distance the gate metal1 came within 0.145 um of the drain and
+source metal (562 errors on the pseudo-resistor replicas). Those devices get their gate contacts
+at 0.30 um.
+
+**Long fingers filled half a square millimetre.** The pseudo-resistor replicas (200 and 320
+fingers of 0.15/20 um) placed as rows of 20 fingers gave 400 by 400 um. Drawn as arrays of 10
+fingers by 20 and 32 rows, with one metal2 wire down each stripe column, the whole CSA is 61,700
+um2. An array gate wire runs up between the stripe wires, so only fingers of 1 um or longer are
+drawn as arrays. The splitter rows keep a two-finger dummy at each end, and M1 one on each side.
+
+**The stacked reset and splitter nodes were reported unmatched.** A line lost from csa.sch while
+the filters were split out removed MPD, and LVS reported PDC and SPL unmatched. The line was
+restored, and the schematic was then redrawn with wires, whose netlist equals the old one line
+for line.
+
+## Planted faults
+
+**A booster reset switch on the wrong polarity of POR is not a fault the sign-off can see.** Planted
+in csa.sch (POR and PORB swapped on the n-booster's reset gate), it moved boost_n_corner to 19.2
+MHz at tt on the schematic loop bench but left boost_n_gain at 18.9 dB, inside its row. In the
+sign-off every channel bench simulates the extracted CSA, whose netlist comes from the layout, so
+a schematic-only slip there would be seen by LVS alone. The circuit fault went to the shaper
+amplifier instead (its Miller capacitor returned to VSS, caught by pm_diff at every corner), and
+the layout fault is M_F's well tapped to VDD in layout/csa.tcl, caught by LVS.
