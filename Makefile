@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout sim test pytest signoff noise-devices crossings overload clean
+.PHONY: all deps netlist layout extract nodesets sim test pytest signoff noise-devices crossings overload clean
 
 all: netlist
 
@@ -37,33 +37,58 @@ build/layout/csa.gds: layout/csa.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/magic.log; echo "no layout written"; exit 1; }
 
-sim: deps netlist
+# Magic's extraction of the CSA (through signoff extract, which also matches it to the schematic),
+# then each device's parallel fingers merged into one: the channel benches simulate this netlist
+extract: build/extracted/csa_merged.spice
+
+build/extracted/csa_merged.spice: build/layout/csa.gds build/netlist/csa.spice pudex/merge.py
+	signoff extract signoff/pudex_csa.toml csa
+	$(PYTHON) -m pudex.merge build/extracted/csa.spice $@
+
+sim: deps netlist extract
 	signoff sim signoff/pudex.toml channel --corner tt
+
+# Operating points at tt, slow and fast as nodesets (benches/nodesets/, committed): Newton then
+# converges where it would fall back to a minute-long power-up transient for every analysis.
+# Remake after a change that moves an operating point; a stale file only costs time.
+NODESET_BENCHES := channel loop_csa loop_boost_n loop_boost_p loop_diff loop_fast loop_shaper1 loop_shaper2 feedback
+build/opdecks/%.sp: benches/%.sp pudex/nodesets.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m pudex.nodesets deck $< $@
+
+nodesets: deps netlist extract $(NODESET_BENCHES:%=build/opdecks/%.sp)
+	signoff sim studies/nodesets.toml $(NODESET_BENCHES:%=op_%) --corner tt,slow,fast -j 2 --out build/studies/nodesets
+	$(PYTHON) -m pudex.nodesets write build/studies/nodesets/spec/op_channel benches/nodesets/channel.spice testbed
+	for bench in $(filter-out channel,$(NODESET_BENCHES)); do \
+	  $(PYTHON) -m pudex.nodesets write build/studies/nodesets/spec/op_$$bench benches/nodesets/$$bench.spice || exit 1; \
+	done
 
 # ENC of every device at one corner, largest first (make noise-devices CORNER=slow)
 CORNER ?= fast
-noise-devices: deps netlist
+noise-devices: deps netlist extract
 	signoff sim studies/crossings.toml noise_devices --corner $(CORNER) --out build/studies/noise_devices_$(CORNER) >/dev/null
 	@cat build/studies/noise_devices_$(CORNER)/spec/noise_devices/$(CORNER)/post.log
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,tt_wcs,tt_bcs,ss_bcs,ff_wcs
 CROSSING_BENCHES := loop_csa loop_boost_n loop_boost_p loop_diff loop_shaper1 loop_shaper2 loop_fast pulse fast startup testmode
-crossings: deps netlist
+crossings: deps netlist extract
 	signoff sim studies/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/studies/crossings
 
 # 700 fC, then 40 fC at 100 us and 1 ms
-overload: deps netlist
+overload: deps netlist extract
 	signoff sim studies/crossings.toml overload --corner tt,slow,fast -j 3 --out build/studies/overload
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist layout
+# every core, each ngspice run on one thread
+JOBS ?= $(shell nproc)
+signoff: deps netlist layout extract
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	  echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 test: pytest signoff

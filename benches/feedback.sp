@@ -23,10 +23,15 @@ cfast FAST_OUT VSS 0.2p
 * test current into the input
 itest VSS IN dc 0 ac 1
 
+* starting guesses for Newton at each corner's operating point
+.include benches/nodesets/feedback.spice
+
 .control
 * Newton finds no operating point at some corners, and at the slow one it can land on a state
 * with POR asserted, so a 300 us power-up transient stands in for it.
-optran 0 0 0 50n 300u 20u
+* Newton starts from the corner's operating point (the nodesets above, make nodesets); where it
+* fails, a 300 us power-up transient stands in, with no gmin or source stepping
+optran 1 0 0 50n 300u 20u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

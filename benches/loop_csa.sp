@@ -41,11 +41,16 @@ iinj VSS IN dc 0 ac 0
 .nodeset v(IN)=0.57 v(FB)=0.57 v(OUT)=0.57 v(BOOSTN)=0.65 v(CASN)=0.65 v(BOOSTP)=0.45 v(CASP)=0.45
 .nodeset v(xcsa.G5)=0.65 v(xcsa.G6)=0.45 v(xcsa.SP)=0.45 v(xcsa.D1)=0.16 v(xcsa.S3)=0.93 v(xcsa.SPL)=0.77
 
+* starting guesses for Newton at each corner's operating point
+.include benches/nodesets/loop_csa.spice
+
 .control
 * Newton finds no operating point at some corners, and at the slow one it can land on a state
 * with POR asserted, so a 300 us power-up transient stands in for it. POR releases within
 * 110 us at every corner.
-optran 0 0 0 50n 300u 20u
+* Newton starts from the corner's operating point (the nodesets above, make nodesets); where it
+* fails, a 300 us power-up transient stands in, with no gmin or source stepping
+optran 1 0 0 50n 300u 20u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

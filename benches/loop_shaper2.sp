@@ -31,11 +31,16 @@ ibreak 0 VG2_AMP dc 0 ac 0
 xfilter BT2 SLOW_OUT VSS output_filter
 cload SLOW_OUT VSS 1p
 
+* starting guesses for Newton at each corner's operating point
+.include benches/nodesets/loop_shaper2.spice
+
 .control
 * Newton finds no operating point at some corners, and at the slow one it can land on a state
 * with POR asserted, so a 300 us power-up transient stands in for it. POR releases within
 * 110 us at every corner.
-optran 0 0 0 50n 300u 20u
+* Newton starts from the corner's operating point (the nodesets above, make nodesets); where it
+* fails, a 300 us power-up transient stands in, with no gmin or source stepping
+optran 1 0 0 50n 300u 20u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

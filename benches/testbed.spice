@@ -62,3 +62,8 @@ rinj5 INJ5 0 1
 rinj6 INJ6 0 1
 rinj7 INJ7 0 1
 .ends testmode_idle
+
+* Starting guesses for Newton at the channel's operating point, by corner (make nodesets), for an
+* instance named xtb with the bench nets above. Without them ngspice falls back to a 300 us
+* power-up transient for every analysis.
+.include benches/nodesets/channel.spice

@@ -37,13 +37,15 @@ vcinj cplus 0 pwl(0 0 0.5u 0 0.6u 0.05)
 .control
 set num_threads=1
 
-* Newton finds no operating point at some corners, and at the slow one it can land on a state
-* with POR asserted, so a 300 us power-up transient stands in for it. POR releases within
-* 110 us at every corner.
-optran 0 0 0 50n 300u 20u
+* Newton starts from the corner's operating point (benches/nodesets.spice, through the testbed);
+* where it fails, a 300 us power-up transient stands in, with no gmin or source stepping. POR
+* releases within 110 us at every corner, and the post checks that it has.
+optran 1 0 0 50n 300u 20u
 set wr_singlescale
 set wr_vecnames
 
+* Steps of at most 10 ns on a 395 ns pulse: the post refines each peak with a parabola, and the
+* 0.5 ns edges of the pins are breakpoints that the simulator steps down to.
 save slow_out inj0 inj1 inj2 inj3 vdd v.xdetector.vcurrent#branch xtb.xdut.por vcinj#branch
 foreach charge 10 40
   let step = $charge / 100
@@ -66,7 +68,7 @@ foreach charge 10 40
       alterparam bit2 = 1
     end
     reset
-    tran 0.5n 11u 0 5n
+    tran 0.5n 11u 0 10n
     let slow = v(slow_out)
     let inj0 = v(inj0)
     let inj1 = v(inj1)
@@ -88,7 +90,7 @@ foreach charge 10 40
   alterparam bit1 = 0
   alterparam bit2 = 0
   reset
-  tran 0.5n 11u 0 5n
+  tran 0.5n 11u 0 10n
   let slow = v(slow_out)
   let idet = i(v.xdetector.vcurrent)
   let por = v(xtb.xdut.por)

@@ -32,8 +32,10 @@ vinj7 inj7 0 0
 .control
 set num_threads=1
 
-* power-up transient in place of the operating point, as in every bench
-optran 0 0 0 50n 300u 20u
+* Newton starts from the corner's operating point (benches/nodesets.spice, through the testbed);
+* where it fails, a 300 us power-up transient stands in, with no gmin or source stepping. POR
+* releases within 110 us at every corner, and the post checks that it has.
+optran 1 0 0 50n 300u 20u
 
 save slow_out xtb.xdut.csa_out xtb.xdut.por
 tran 0.5n 123u 0 5n

@@ -169,6 +169,24 @@ power-up transient with a 20 us supply ramp, which releases POR at every corner.
 or no ramp failed at tt and fast. The pulse measurements refuse a record in which POR is asserted.
 A tight abstol (1e-14) made source stepping fail at the typical corner as well, so it is not used.
 
+**Every analysis spent a minute on the power-up transient.** A testmode run at tt took 24 minutes
+(`signoff sim signoff/pudex.toml testmode --corner tt --samples 0`), and the whole sign-off over
+80 minutes. Two causes. Magic writes each finger of a transistor as its own device, so the drawn
+CSA simulated 1,383 PSP devices where its schematic has 53: pudex/merge.py joins the parallel
+fingers of one size, gate, bulk and pair of nets into one device with m, which the kit's
+mismatch scales as 1/sqrt(m w l), and signoff/pudex.toml simulates that netlist (`make extract`).
+The operating point after the power-up transient agreed with the unmerged one within 0.04 mV
+at IN and the booster gates, and the transient itself went from 167 s to 43 s. Second,
+`optran 0 0 0` turns off Newton's first iteration as well as gmin and source stepping (the
+first three numbers switch them on), so no bench ever tried Newton. Started from the corner's
+operating point as nodesets (benches/nodesets/, `make nodesets`, chosen in the deck by vdd),
+Newton converges in about six iterations at every corner and on mismatch samples, and the
+benches run `optran 1 0 0`, which keeps the power-up transient as the fallback. The testmode run
+now takes 84 s and its figures moved by less than 0.01 %. The true operating point differs a
+little from the end of the 300 us transient, whose booster gates were still settling: the pMOS
+booster corner at the slow corner reads 702 Hz instead of 764 Hz. Nodesets on inner nodes of a
+kit subcircuit (x1.1, a MIM's) do not parse and are left out.
+
 **The capacitance measurement of the test-mode bench lost its operating point.** The corner's
 C_INJ was first taken from an AC run of a copy of the capacitor, and at the fast corner that AC
 run's operating point failed while every transient of the same deck converged. A 1 V step on the
