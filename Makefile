@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout extract nodesets sim test pytest signoff noise-devices crossings overload clean
+.PHONY: all deps netlist layout layout-png extract nodesets sim test pytest signoff noise-devices crossings overload clean
 
 all: netlist
 
@@ -36,6 +36,11 @@ build/layout/csa.gds: layout/csa.tcl
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/magic.log; echo "no layout written"; exit 1; }
+
+# the drawn CSA as a picture for the documents, with the kit's layer colours
+layout-png: build/layout/csa.gds layout/csa_png.py
+	QT_QPA_PLATFORM=offscreen klayout -b -r layout/csa_png.py -rd gds=build/layout/csa.gds \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/csa_layout.png
 
 # Magic's extraction of the CSA (through signoff extract, which also matches it to the schematic),
 # then each device's parallel fingers merged into one: the channel benches simulate this netlist

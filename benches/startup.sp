@@ -44,8 +44,9 @@ save vib_csa#branch vib_diff#branch vib_bt1#branch vib_bt2#branch vib_fast#branc
 + xcsa.d1 xcsa.s3 xcsa.g5 xcsa.g6 csa_out boost_n boost_p
 + por vpark xinject.xunit0.top xinject.xunit1.top xinject.xunit2.top xinject.xunit3.top
 + xinject.xunit4.top xinject.xunit5.top xinject.xunit6.top xinject.xunit7.top
-* A step of 2 us stops with "timestep too small" on VDD where POR releases at the slow corner.
-tran 20n 2m 0 0.2u uic
+* Steps of 0.2 us, and of 0.1 us on the merged CSA netlist, stop with "timestep too small" on
+* VDD where POR releases at the slow corner.
+tran 20n 2m 0 0.05u uic
 let ib_csa = i(vib_csa)
 let ib_diff = i(vib_diff)
 let ib_bt1 = i(vib_bt1)

@@ -187,6 +187,11 @@ little from the end of the 300 us transient, whose booster gates were still sett
 booster corner at the slow corner reads 702 Hz instead of 764 Hz. Nodesets on inner nodes of a
 kit subcircuit (x1.1, a MIM's) do not parse and are left out.
 
+**The start-up bench stopped where POR releases.** On the merged CSA netlist, steps of at most
+0.1 us ended with "timestep too small" on VDD at 121 us at the slow corner, and 0.2 us failed at
+slow and fast. With steps of at most 0.05 us every corner completes (bias within 5% after 36 us
+and the CSA nodes within 10 mV after 220 us at the slow corner), at 4.4 minutes a run.
+
 **The capacitance measurement of the test-mode bench lost its operating point.** The corner's
 C_INJ was first taken from an AC run of a copy of the capacitor, and at the fast corner that AC
 run's operating point failed while every transient of the same deck converged. A 1 V step on the
@@ -240,6 +245,12 @@ would have added about 2 ns of peaking time for nothing.
 
 **rppd lengths from the sheet resistance alone came out 2% low.** The lengths are computed with
 about 258 Ohm/sq and 70 Ohm for the two heads.
+
+**The fast peaking time was 40.6 ns at the slow corner.** The CR-RC time constant of 27 ns put
+the slow corner 0.6 ns over the stretch row's 40 ns. R1 and Rf now give 26 ns, which moves the
+fast path to 32.5, 39.1 and 26.5 ns at tt, slow and fast (`signoff sim signoff/pudex.toml fast
+--corner tt,slow,fast`) with no change of current. The fast loop keeps 83.7 degrees of phase
+margin at the slow corner.
 
 ## Injection
 
