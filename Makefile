@@ -4,6 +4,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
+# parallel ngspice runs, one thread each (the machine's two cores)
+JOBS ?= 2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -78,17 +80,15 @@ noise-devices: deps netlist extract
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,tt_wcs,tt_bcs,ss_bcs,ff_wcs
 CROSSING_BENCHES := loop_csa loop_boost_n loop_boost_p loop_diff loop_shaper1 loop_shaper2 loop_fast pulse fast startup testmode
 crossings: deps netlist extract
-	signoff sim studies/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/studies/crossings
+	signoff sim studies/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/studies/crossings
 
 # 700 fC, then 40 fC at 100 us and 1 ms
 overload: deps netlist extract
-	signoff sim studies/crossings.toml overload --corner tt,slow,fast -j 3 --out build/studies/overload
+	signoff sim studies/crossings.toml overload --corner tt,slow,fast --samples 0 -j $(JOBS) --out build/studies/overload
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# every core, each ngspice run on one thread
-JOBS ?= $(shell nproc)
 signoff: deps netlist layout extract
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in signoff/*.toml; do \

@@ -28,53 +28,86 @@ charge through an on-chip capacitor.
       +------+
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V), shared with the counters and serialisers |
+| IN | input | detector, 2 pF, positive charge |
+| SLOW_OUT | output | semi-Gaussian pulse, 395 ns peaking, 5.0 mV/fC above its rest level |
+| FAST_OUT | output | CR-RC pulse, about 32 ns peaking |
+| VINJH, VINJL | input | test-mode levels; each injection carries C_INJ (VINJH - VINJL), C_INJ = 100 fF |
+| PARK | input | high: every injection top plate sits on the internal VPARK; low: all of them on IN |
+| INJ0 to INJ7 | input | one per injection unit; a rising edge steps that unit's bottom plate from VINJL to VINJH |
+
+In normal operation PARK is high and INJ0 to INJ7 are low. POR holds the top plates on VPARK
+from power-up whatever the pins do. A test pattern lowers PARK for a lead-in of at least 3 us,
+raises INJk in pattern cycle k for every set bit, and raises PARK again at the end before the
+INJ lines fall, so the bottom plates return while their top plates are parked.
+
+The test mode uses eight equal injection units, one for each bit of the 8-bit pattern, rather
+than one capacitor stepped up and down. Each injection of a pattern then has a capacitor of its
+own and no top plate moves between injections. A single capacitor would have to be reconnected
+to IN between pulses, and a replica park level cannot put it within the 1 mV of IN that a 1%
+error at 10 fC needs (the replica's own sigma is about 5 mV). The eight top plates add 0.8 pF to
+IN only while PARK is low.
+
 ## Results
 
-The figures below come from `signoff sim` runs of every bench at the three corners of the
-specification (tt at 1.2 V and 27 C, slow at ss, 1.08 V, -20 C with wcs passives, fast at ff,
-1.32 V, 85 C with bcs passives) on the schematic netlists, and their worst values agree with `signoff run` of revision bcbbd7f in
-a clean clone. Mismatch rows use 10 fixed-seed samples at tt. Nothing here comes from an extracted
-layout or from the model yet.
+The channel figures come from `signoff run signoff/pudex.toml -j 2` of commit 604300b, with the
+stretch fast peaking time and the start-up rows from `signoff sim` runs of commit b71ab31
+(fast and start-up benches at tt, slow and fast), which changed only those two benches' circuits
+and steps. Every bench simulates the drawn CSA from its C-only extraction (parallel fingers
+merged, see `make extract`); bias, pzc, the shaper and fast amplifiers and the injection units
+are schematics with estimated wire loads. signoff labels these rows "on the schematic" because
+the configuration is of kind models. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
+passives) and fast (ff, 1.32 V, 85 C, bcs passives). Mismatch rows use 10 fixed-seed samples at
+tt. The CSA's own phase margin as drawn comes from `signoff run signoff/pudex_csa.toml`.
+Nothing here comes from the model yet.
 
-| Row | Limit | tt | slow | fast | Status |
+| Row | Limit | Worst | At | Margin | Status |
 |---|---|---|---|---|---|
-| function_typ, slow peak at 40 fC | 180 to 220 mV | 201.2 | | | met |
-| function, slow peak at 40 fC | 160 to 240 mV | 201.2 | 183.0 | 216.0 | met |
-| inl, 10 to 70 fC | 2 %FS, extracted CSA | 0.09 | 0.30 | 0.08 | open: schematic only, CSA not drawn |
-| enc | 400 e- rms, extracted CSA | 366 | 344 | 404 | open: schematic only, and over at fast |
-| enc_stretch | 250 e- rms | 366 | 344 | 404 | stretch, missed |
-| peaking_time, from 1% of peak | 320 to 480 ns | 395.9 | 476.8 | 324.2 | met |
-| undershoot after 40 fC | 2% of peak | 0.66 | 0.66 | 0.63 | met |
-| undershoot_mismatch | 2% of peak | 0.79 (worst of 10) | | | met |
-| psr, 10 mV sine, 0.1 to 5 MHz | 1 fC | 0.23 | 0.27 | 0.24 | met |
-| test_charge, 10 and 40 fC, single and 1100 | 3% | 3.61 | 2.19 | 3.26 | missed at tt and fast |
-| test_charge_mismatch | 3% | 12.7 (worst of 10) | | | missed |
-| power at 1.2 V, 27 C | 3 mW | 2.54 | | | met |
-| fast_peaking_time | 22 to 40 ns | 34.0 | 40.8 | 28.1 | stretch, missed at slow |
-| pm_csa | 45 deg | 98.2 | 99.3 | 98.9 | met |
-| pm_boost_n | 45 deg | 71.1 | 62.4 | 80.5 | met |
-| pm_boost_p | 45 deg | 95.6 | 95.3 | 95.8 | met |
-| pm_diff | 45 deg | 72.6 | 75.6 | 67.7 | met |
-| pm_shaper1 | 45 deg | 74.6 | 78.6 | 70.4 | met |
-| pm_shaper2 | 45 deg | 79.2 | 83.3 | 75.6 | met |
-| pm_fast | 45 deg | 84.0 | 83.2 | 85.7 | met |
-| startup_bias | 50 us | 28.2 | 35.9 | 22.2 | met |
-| startup_boosters | 1000 us | 66.0 | 81.2 | 51.7 | met |
-| boost_n_gain (project row) | 15 dB | 20.7 | 22.5 | 18.0 | met |
-| boost_p_gain (project row) | 15 dB | 18.4 | 18.4 | 18.5 | met |
-| boost_n_corner (project row) | 0.5 to 5 kHz | 1522 | 1120 | 4272 | met |
-| boost_p_corner (project row) | 0.5 to 5 kHz | 844 | 488 | 4862 | missed at slow |
+| function_typ, slow peak at 40 fC | 180 to 220 mV | 201.1 mV | tt | 18.9 mV | met |
+| function, slow peak at 40 fC | 160 to 240 mV | 182.5 mV | slow | 22.5 mV | met |
+| inl, 10 to 70 fC | 2 %FS | 0.27 %FS | slow | 1.73 %FS | met |
+| enc, 2 pF, from .noise | 400 e- rms | 349.8 e- | fast | 50 e- | met |
+| enc_stretch | 250 e- rms | 349.8 e- | fast | -100 e- | stretch, missed |
+| peaking_time, from 1% of peak | 320 to 480 ns | 476.7 ns | slow | 3.3 ns | met |
+| undershoot after 40 fC | 2% of peak | 0.64% | slow | 1.36% | met |
+| undershoot_mismatch | 2% of peak | 0.66% | tt sample 10 | 1.34% | met |
+| psr, 10 mV sine, 0.1 to 5 MHz | 1 fC | 0.37 fC | fast | 0.63 fC | met |
+| test_charge, 10 and 40 fC, single, 1100 and 1010 | 3% | 0.40% | fast | 2.6% | met |
+| test_charge_mismatch | 3% | 0.43% | tt sample 3 | 2.57% | met |
+| power at 1.2 V, 27 C | 3 mW | 2.537 mW | tt | 0.46 mW | met |
+| fast_peaking_time | 22 to 40 ns | 39.1 ns | slow | 0.9 ns | stretch, met |
+| pm_csa | 45 deg | 81.7 deg | slow | 36.7 deg | met |
+| pm_csa_drawn (pudex_csa) | 45 deg | 81.8 deg | slow | 36.8 deg | met |
+| pm_boost_n | 45 deg | 66.8 deg | slow | 21.8 deg | met |
+| pm_boost_p | 45 deg | 96.7 deg | slow | 51.7 deg | met |
+| pm_diff | 45 deg | 67.1 deg | fast | 22.1 deg | met |
+| pm_shaper1 | 45 deg | 70.4 deg | fast | 25.4 deg | met |
+| pm_shaper2 | 45 deg | 75.6 deg | fast | 30.6 deg | met |
+| pm_fast | 45 deg | 83.7 deg | slow | 38.7 deg | met |
+| startup_bias | 50 us | 35.9 us | slow | 14.1 us | met |
+| startup_boosters | 1000 us | 219.9 us | slow | 780 us | met |
+| boost_n_gain (project row) | 15 dB | 27.9 dB | fast | 12.9 dB | met |
+| boost_p_gain (project row) | 15 dB | 17.3 dB | fast | 2.3 dB | met |
+| boost_n_corner (project row) | 0.5 to 5 kHz | 1596 Hz | slow | 1.1 kHz | met |
+| boost_p_corner (project row) | 0.5 to 5 kHz | 702 Hz | slow | 202 Hz | met |
+| feedback_resistance (project row) | 24 MOhm | 37.2 MOhm | fast | 13.2 MOhm | met |
+| drc, lvs of the drawn CSA (pudex_csa) | clean, matched | | | | met |
 | model_agreement | 5% | | | | not built |
-| logic_bench, logic_reset, flow_violations, setup_slack, hold_slack | 0 | | | | not built |
+| logic_bench, logic_reset | 0 | | | | not built |
+| flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | | | | not built |
 
-The specification binds INL and ENC to the extracted amplifier, so the benches print the schematic
-figures as `inl_schematic_pct` and `enc_schematic_e` and leave the rows open until the CSA is drawn.
-The test-charge misses come from the second injection of the pattern 1100 at 10 fC, which carries
-the difference between the replica VPARK and the CSA input level. `signoff/pending` gives the reason
-for every open item.
+ENC stays above the design's aim of 300 e- at every corner (326 e- at slow, 350 e- at fast);
+`signoff/pending` gives the reason for this and every other open item. The planted faults (the
+shaper amplifier's Miller capacitor returned to VSS, caught by pm_diff, and the POR inverter's
+pMOS well tapped to VWELL in the layout, caught by LVS) are caught in their configurations.
 
 ![Slow-path pulses for 10 to 70 fC at the typical corner](doc/slow_pulses_tt.png)
 
+![The drawn CSA, 242 by 255 um, drawn from build/layout/csa.gds by layout/csa_png.py](doc/csa_layout.png)
 
 ## Running it
 
@@ -83,23 +116,38 @@ IHP SG13G2 kit under `PDK_ROOT` come with the machine image):
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the schematics and simulates the channel at the typical corner with a 40 fC detector pulse, printing its figures |
-| `make test` | the measurement module's tests, then `signoff run` on every configuration in `signoff/` |
+| `make sim` | netlists the schematics, draws and extracts the CSA, and simulates the channel at the typical corner with a 40 fC detector pulse, printing its figures |
+| `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
+`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. The sign-off
+takes about 25 minutes on two cores.
 
 The project needs the sign-off command `signoff`, which is installed on the machine. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, the list of what is not met or not built yet.
 
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | the CSA's layout from `layout/csa.tcl` into `build/layout/csa.gds` |
+| `make extract` | Magic's extraction of the CSA, with its parallel fingers merged (`pudex/merge.py`), which every channel bench simulates |
+| `make layout-png` | `doc/csa_layout.png` from the layout |
+| `make nodesets` | the operating points at tt, slow and fast as nodesets for the benches (`benches/nodesets/`), to be remade after a change that moves one |
+| `make noise-devices CORNER=fast` | the slow-path ENC by device at one corner |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.md`) |
+| `make overload` | 700 fC followed by 40 fC pulses at 100 us and 1 ms |
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: csa, bias, pzc, shaper_amp, fast_amp, inject |
+| `xschem/` | leaf cells with their symbols: csa, csa_filter, bias, pzc, shaper_amp, fast_amp, inject_unit, inject |
+| `layout/` | the CSA's Magic Tcl layout and the script that draws its picture |
 | `spice/` | hand-written levels above them: slow_shaper, fast_shaper and the channel top pudex |
 | `benches/` | ngspice testbenches, one per bench of the sign-off configuration |
-| `pudex/` | Python measurements of pulse, loop, noise and start-up figures (`python3 -m pudex.post BENCH FOLDER`) |
+| `pudex/` | Python measurements of pulse, loop, noise and start-up figures (`python3 -m pudex.post BENCH FOLDER`), the finger merge and the nodeset writer |
+| `studies/` | configurations run outside CI: crossings, overload, noise by device, nodesets |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `doc/` | design review, design notes |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
+| `tests/` | tests of the Python code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -352,4 +352,10 @@ MHz at tt on the schematic loop bench but left boost_n_gain at 18.9 dB, inside i
 sign-off every channel bench simulates the extracted CSA, whose netlist comes from the layout, so
 a schematic-only slip there would be seen by LVS alone. The circuit fault went to the shaper
 amplifier instead (its Miller capacitor returned to VSS, caught by pm_diff at every corner), and
-the layout fault is M_F's well tapped to VDD in layout/csa.tcl, caught by LVS.
+the layout fault is the well of the POR inverter's pMOS tapped to VWELL in layout/csa.tcl,
+caught by LVS.
+
+**A layout fault must leave the script able to draw.** M_F's well moved from VWELL to VDD left
+VWELL on no device, so layout/csa.tcl stopped on its missing wire and signoff counted the broken
+build as no catch. The POR inverter's pMOS with its well on VWELL draws, and LVS reports one pMOS
+body moved from VDD to VWELL (`signoff extract signoff/pudex_csa.toml csa` on a patched copy).
