@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlist layout layout-png extract nodesets sim test pytest signoff noise-devices crossings overload clean
+.PHONY: all deps netlist layout layout-png extract nodesets sim startup-ramps testmode-records test pytest signoff noise-devices crossings overload clean
 
 all: netlist
 
@@ -85,6 +85,14 @@ crossings: deps netlist extract
 # 700 fC, then 40 fC at 100 us and 1 ms
 overload: deps netlist extract
 	signoff sim studies/crossings.toml overload --corner tt,slow,fast --samples 0 -j $(JOBS) --out build/studies/overload
+
+# start-up from supply ramps of 1 us and 1 ms
+startup-ramps: deps netlist extract
+	signoff sim studies/crossings.toml startup --corner tt,slow --at ramp=1u,1m --samples 0 -j $(JOBS) --out build/studies/startup_ramps
+
+# 11111111 at 10 fC, and 1100 at 40 fC fired twice with the cool-down between, at the fast corner
+testmode-records: deps netlist extract
+	signoff sim studies/crossings.toml testmode_train testmode_refire --corner fast --samples 0 -j $(JOBS) --out build/studies/testmode_records
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

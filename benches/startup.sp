@@ -3,7 +3,9 @@
 .include spice/slow_shaper.spice
 .include spice/fast_shaper.spice
 
-vsupply supply 0 pwl(0 0 10u {vdd})
+* supply ramp, 10 us unless a run sets it
+.param ramp=10u
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5
 
 * channel as in pudex, with the bias lines through ammeters

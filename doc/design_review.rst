@@ -175,19 +175,26 @@ pattern carries no park error at all.
    * - L5
      - Newton finds no operating point, so a power-up transient stands in for it.
      - minor
-     - None needed while every pulse record is refused with POR asserted.
-     - every pulse measurement
+     - Newton now starts from nodesets of each corner's operating point and converges; the
+       power-up transient stays as the fallback, and every pulse record is refused with POR
+       asserted.
+     - every pulse measurement, ``make nodesets``
    * - V1
      - A pattern fired again at once piles its charge onto C_F.
      - serious
-     - The sequencer holds TM_BUSY through a cool-down. With R_F now 196 MOhm at the slow corner,
-       five tau_F is about 540 us, more than the planned 1024 cycles.
+     - The sequencer holds TM_BUSY through a cool-down. With R_F now 234 MOhm at the slow corner,
+       five tau_F is about 580 us, more than the planned 1024 cycles.
      - the sequencer's bench (not built yet)
    * - V2
      - Long bias filters break the start-up rows.
      - serious
      - No bias filter was lengthened, so no POR switch was needed.
      - ``startup`` bench
+   * - V3
+     - The differentiator's swing leaves little room for more gain.
+     - minor
+     - The differentiator's gain was not raised, so its swing is unchanged.
+     - ``linearity`` bench at the slow corner (INL 0.27 %FS)
    * - V4
      - A reset must raise park, not drop it.
      - minor
@@ -196,7 +203,7 @@ pattern carries no park error at all.
    * - V5
      - The VIN_REF replica's mismatch uses the whole undershoot budget.
      - minor
-     - Kept binding. Ten samples give 0.64% at worst.
+     - Kept binding. Ten samples give 0.66% at worst.
      - row ``undershoot_mismatch``
    * - V6
      - Nothing parks the injection units before the sequencer is reset.

@@ -81,7 +81,7 @@ Nothing here comes from the model yet.
 | power at 1.2 V, 27 C | 3 mW | 2.537 mW | tt | 0.46 mW | met |
 | fast_peaking_time | 22 to 40 ns | 39.1 ns | slow | 0.9 ns | stretch, met |
 | pm_csa | 45 deg | 81.7 deg | slow | 36.7 deg | met |
-| pm_csa_drawn (pudex_csa) | 45 deg | 81.8 deg | slow | 36.8 deg | met |
+| pm_csa_drawn (pudex_csa, Magic's extraction as it is) | 45 deg | 81.7 deg | slow | 36.7 deg | met |
 | pm_boost_n | 45 deg | 66.8 deg | slow | 21.8 deg | met |
 | pm_boost_p | 45 deg | 96.7 deg | slow | 51.7 deg | met |
 | pm_diff | 45 deg | 67.1 deg | fast | 22.1 deg | met |
@@ -99,6 +99,10 @@ Nothing here comes from the model yet.
 | model_agreement | 5% | | | | not built |
 | logic_bench, logic_reset | 0 | | | | not built |
 | flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | | | | not built |
+
+The crossings of supply, temperature and passive corners that the sign-off corners do not pair
+are in `doc/crossings.md`, with overload recovery and start-up from other supply ramps. At four
+of them the peaking time leaves its window by up to 6.7 ns, which is listed as open.
 
 ENC stays above the design's aim of 300 e- at every corner (326 e- at slow, 350 e- at fast);
 `signoff/pending` gives the reason for this and every other open item. The planted faults (the
