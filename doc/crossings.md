@@ -67,6 +67,23 @@ At ss_bcs the start-up transient stopped at 82 us with "timestep too small" on V
 releases, as it did at the slow corner with steps of 0.1 us. This is a failure of the
 simulation, not a figure of the circuit, and it is listed in the pending list.
 
+## Start-up from other supply ramps
+
+`make startup-ramps` (commit bb76c86) runs the startup bench with ramps of 1 us and 1 ms instead of
+10 us, at tt and slow. Times count from the start of the ramp.
+
+| Corner | Ramp | Bias within 5% (us) | CSA nodes within 10 mV (us) | Top plates from VPARK (mV) |
+|---|---|---|---|---|
+| tt | 1 us | 23.3 | 115.9 | 0.00006 |
+| tt | 1 ms | 928.9 | 1620.5 | 0.006 |
+| slow | 1 us | 30.5 | 214.8 | 0.00005 |
+| slow | 1 ms | 946.1 | 1595.3 | 0.003 |
+
+With the 1 ms ramp the bias currents follow the supply and come within 5% of their final values
+before the ramp ends, and the CSA nodes settle 0.6 ms after it ends. The start-up rows are stated
+for the bench's 10 us ramp, so the 1 ms figures are records, not misses. The top plates stay
+parked throughout.
+
 ## Overload
 
 `make overload` (commit bb76c86) puts 700 fC on IN, then 40 fC pulses 100 us and 1 ms after it,
