@@ -5,14 +5,14 @@ PUDEX is a charge-readout channel IP for a 2 pF silicon detector in IHP SG13G2. 
 of the imaging chip. A charge amplifier with a gain-boosted telescopic core turns the detector
 charge into a step. The slow path cancels the amplifier's decay, differentiates the step and shapes
 it into a fourth-order complex-pole semi-Gaussian pulse of 395 ns peaking time (5.0 mV/fC). The fast
-path shapes the same step into a CR-RC pulse of about 30 ns for timing. A test mode injects a known
-charge through an on-chip capacitor.
+path shapes the same step into a CR-RC pulse of about 30 ns for timing. A test mode injects known
+charges through eight on-chip capacitors, one for each bit of an 8-bit pattern.
 
 ```
- VINJH VINJL INJ PARK
-   |     |    |   |
+ VINJH VINJL INJ0..7 PARK
+   |     |     |      |
  +---------------------+
- |       inject        |
+ |  inject, 8 units    |
  +---------------------+
             | top plate, switched
  IN o-------+----------------------------------------------------+
@@ -54,13 +54,13 @@ IN only while PARK is low.
 
 ## Results
 
-The channel figures come from `signoff run signoff/pudex.toml -j 2` of commit 604300b, with the
-stretch fast peaking time and the start-up rows from `signoff sim` runs of commit b71ab31
-(fast and start-up benches at tt, slow and fast), which changed only those two benches' circuits
-and steps. Every bench simulates the drawn CSA from its C-only extraction (parallel fingers
-merged, see `make extract`); bias, pzc, the shaper and fast amplifiers and the injection units
-are schematics with estimated wire loads. signoff labels these rows "on the schematic" because
-the configuration is of kind models. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
+The figures come from `make test` (through `.ci/run`) on a clean clone of commit 0e93629, which
+ran `signoff run` on signoff/pudex.toml (SIGNOFF OPEN, all that failed is pending) and
+signoff/pudex_csa.toml (SIGNOFF PASS) in 26.5 minutes on two cores. Every channel bench simulates
+the drawn CSA from its C-only extraction (parallel fingers merged, see `make extract`); bias,
+pzc, the shaper and fast amplifiers and the injection units are schematics with estimated wire
+loads. signoff labels these rows "on the schematic" because the configuration is of kind models.
+Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
 passives) and fast (ff, 1.32 V, 85 C, bcs passives). Mismatch rows use 10 fixed-seed samples at
 tt. The CSA's own phase margin as drawn comes from `signoff run signoff/pudex_csa.toml`.
 Nothing here comes from the model yet.
@@ -124,7 +124,7 @@ IHP SG13G2 kit under `PDK_ROOT` come with the machine image):
 | `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. The sign-off
-takes about 25 minutes on two cores.
+took 26.5 minutes on two cores.
 
 The project needs the sign-off command `signoff`, which is installed on the machine. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
