@@ -64,7 +64,7 @@ build/opdecks/%.sp: benches/%.sp pudex/nodesets.py
 	$(PYTHON) -m pudex.nodesets deck $< $@
 
 nodesets: deps netlist extract $(NODESET_BENCHES:%=build/opdecks/%.sp)
-	signoff sim studies/nodesets.toml $(NODESET_BENCHES:%=op_%) --corner tt,slow,fast -j 2 --out build/studies/nodesets
+	signoff sim studies/nodesets.toml $(NODESET_BENCHES:%=op_%) --corner tt,slow,fast -j $(JOBS) --out build/studies/nodesets
 	$(PYTHON) -m pudex.nodesets write build/studies/nodesets/spec/op_channel benches/nodesets/channel.spice testbed
 	for bench in $(filter-out channel,$(NODESET_BENCHES)); do \
 	  $(PYTHON) -m pudex.nodesets write build/studies/nodesets/spec/op_$$bench benches/nodesets/$$bench.spice || exit 1; \

@@ -27,8 +27,6 @@ itest VSS IN dc 0 ac 1
 .include benches/nodesets/feedback.spice
 
 .control
-* Newton finds no operating point at some corners, and at the slow one it can land on a state
-* with POR asserted, so a 300 us power-up transient stands in for it.
 * Newton starts from the corner's operating point (the nodesets above, make nodesets); where it
 * fails, a 300 us power-up transient stands in, with no gmin or source stepping
 optran 1 0 0 50n 300u 20u

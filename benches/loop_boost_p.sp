@@ -26,20 +26,10 @@ iinj VSS CASP dc 0 ac 0
 * Do not add rshunt: 1 pS already upsets the quasi-floating gates.
 .option itl1=500
 
-* Starting guesses only. The quasi-floating gates and the 24 MOhm feedback leave Newton
-* without a gradient from a cold start, so the operating point is seeded near its solution.
-.nodeset v(xbias.NA)=0.57 v(xbias.NB)=0.35 v(IB_CSA)=0.5 v(xbias.IBR)=0.5 v(VBPF)=0.5 v(VBP4)=0.6 v(VBP4F)=0.6
-.nodeset v(VIN_REF)=0.57 v(VPARK)=0.57 v(VWELL)=0.57 v(VFB)=0.24 v(POR)=0 v(xbias.PC)=1.0
-.nodeset v(IN)=0.57 v(FB)=0.57 v(OUT)=0.57 v(BOOSTN)=0.65 v(CASN)=0.65 v(BOOSTP)=0.45 v(CASP)=0.45
-.nodeset v(xcsa.G5)=0.65 v(xcsa.G6)=0.45 v(xcsa.SP)=0.45 v(xcsa.D1)=0.16 v(xcsa.S3)=0.93 v(xcsa.SPL)=0.77
-
 * starting guesses for Newton at each corner's operating point
 .include benches/nodesets/loop_boost_p.spice
 
 .control
-* Newton finds no operating point at some corners, and at the slow one it can land on a state
-* with POR asserted, so a 300 us power-up transient stands in for it. POR releases within
-* 110 us at every corner.
 * Newton starts from the corner's operating point (the nodesets above, make nodesets); where it
 * fails, a 300 us power-up transient stands in, with no gmin or source stepping
 optran 1 0 0 50n 300u 20u

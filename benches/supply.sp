@@ -9,7 +9,7 @@ xidle vdd vinjh vinjl park inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 testmode_idle
 xtb vdd in slow_out fast_out vinjh vinjl park inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 testbed
 
 .control
-* Newton starts from the corner's operating point (benches/nodesets.spice, through the testbed);
+* Newton starts from the corner's operating point (benches/nodesets/channel.spice, through the testbed);
 * where it fails, a 300 us power-up transient stands in, with no gmin or source stepping. POR
 * releases within 110 us at every corner, and the post checks that it has.
 optran 1 0 0 50n 300u 20u

@@ -37,7 +37,7 @@ vcinj cplus 0 pwl(0 0 0.5u 0 0.6u 0.05)
 .control
 set num_threads=1
 
-* Newton starts from the corner's operating point (benches/nodesets.spice, through the testbed);
+* Newton starts from the corner's operating point (benches/nodesets/channel.spice, through the testbed);
 * where it fails, a 300 us power-up transient stands in, with no gmin or source stepping. POR
 * releases within 110 us at every corner, and the post checks that it has.
 optran 1 0 0 50n 300u 20u

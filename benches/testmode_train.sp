@@ -27,7 +27,7 @@ vinj7 inj7 0 pwl(0 0 {tfire+7*cycle} 0 {tfire+7*cycle+edge} {every*vdd} {tend+cy
 .control
 set num_threads=1
 
-* Newton starts from the corner's operating point (benches/nodesets.spice, through the testbed);
+* Newton starts from the corner's operating point (benches/nodesets/channel.spice, through the testbed);
 * where it fails, a 300 us power-up transient stands in, with no gmin or source stepping. POR
 * releases within 110 us at every corner, and the post checks that it has.
 optran 1 0 0 50n 300u 20u

@@ -6,9 +6,9 @@ a minute for every analysis. Started from the operating point of the same corner
 converges in a few iterations. A file written here holds one .nodeset for each node, whose
 value is the tt, slow or fast corner's, picked by vdd (1.2, 1.08 and 1.32 V). The channel
 benches share one file, written from the channel bench, for the nodes of the testbed instance
-xtb and the bench nets that they all name alike; each loop bench has its own, for all its nodes. A nodeset only starts the
-iteration: the operating point is still solved for, and where it fails ngspice still falls
-back to the transient. Nodes inside the drawn CSA carry the names of its layout's labels, so a
+xtb and the bench nets that they all name alike; each loop bench has its own, for all its
+nodes. A nodeset only starts the iteration: the operating point is still solved for, and where
+it fails ngspice still falls back to the transient. Nodes inside the drawn CSA carry the names of its layout's labels, so a
 run on the CSA's schematic (signoff sim --schematic) finds nodesets on nodes it lacks, and there
 Newton fails and the transient stands in.
 

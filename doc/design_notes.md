@@ -192,6 +192,10 @@ kit subcircuit (x1.1, a MIM's) do not parse and are left out.
 slow and fast. With steps of at most 0.05 us every corner completes (bias within 5% after 36 us
 and the CSA nodes within 10 mV after 220 us at the slow corner), at 4.4 minutes a run.
 
+**The start-up bench still stops at one crossing.** At ss, 1.08 V, -20 C with bcs passives the
+0.05 us steps end with "timestep too small" on VDD at 82 us, where POR releases (`make
+crossings`). No fix yet; it stands in the pending list.
+
 **The capacitance measurement of the test-mode bench lost its operating point.** The corner's
 C_INJ was first taken from an AC run of a copy of the capacitor, and at the fast corner that AC
 run's operating point failed while every transient of the same deck converged. A 1 V step on the
@@ -251,6 +255,12 @@ the slow corner 0.6 ns over the stretch row's 40 ns. R1 and Rf now give 26 ns, w
 fast path to 32.5, 39.1 and 26.5 ns at tt, slow and fast (`signoff sim signoff/pudex.toml fast
 --corner tt,slow,fast`) with no change of current. The fast loop keeps 83.7 degrees of phase
 margin at the slow corner.
+
+**The peaking time leaves its window at four crossings.** `make crossings` (commit bb76c86) gives
+486.7 ns at ss, 1.08 V, 85 C with wcs passives and 317.5 ns at ff, 1.32 V, -20 C with bcs,
+among others. The shaper's rppd and cap_cmim spread moves it by about 19%, and 85 C adds 7 to 10
+ns against -20 C; the sign-off corners pair the two so that they partly cancel. No fix yet: the
+channel is untrimmed, and the case stands in the pending list.
 
 ## Injection
 
