@@ -152,9 +152,11 @@ pattern carries no park error at all.
        input flicker, M_F and R_0.
      - serious
      - The n booster input is a stack of five 0.15/0.15 um devices, M_F is 0.15/20 um with R_F of
-       37 to 196 MOhm over the corners, CCN is 3 pF. The extracted channel gives 333, 326 and
-       350 e-. R_0, the shaper amplifiers and the bias core are not yet changed, so the aim of
-       300 e- on the schematic is still open.
+       37 to 234 MOhm over the corners, CCN is 3 pF; the extracted channel then gave 333, 326 and
+       350 e-. The shaper amplifiers' input pairs are now 160/1 um, and VIN_REF reaches the
+       differentiator and bt1 amplifiers through a 16 kHz filter. The extracted channel gives
+       279.6, 275.8 and 291.2 e- at tt, slow and fast (``noise`` bench), within the aim of 300 e-.
+       R_0 stays at 132 e- at fast: more pole-zero units slowed the fast path past 40 ns.
      - ``noise`` bench, rows ``enc`` and ``enc_stretch``; ``make noise-devices``
    * - L2
      - The second injection of 1100 at 10 fC read 3.6% low at tt and 12.7% over 10 samples.

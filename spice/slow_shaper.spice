@@ -4,8 +4,8 @@
 * (w = 1u in the bt2 reference divider, 258.5 Ohm/um * l + 39 Ohm).
 * Capacitors are square cap_cmim, C = 1.5 fF/um2 * area + 40 aF/um * perimeter.
 
-* tau_n = 241.8 ns. The ideal shaper would peak at 1.494 tau_n, and the
-* amplifiers and the output filter add about 34 ns, so the typical peaking
+* tau_n = 243.7 ns. The ideal shaper would peak at 1.494 tau_n, and the
+* amplifiers and the output filter add about 31 ns, so the typical peaking
 * time from 1% of the peak is 395 ns.
 
 * Gain is spread as 3.0 mV/fC at DIFF, G1 = 3.2 and G2 = 1.76 (5.0 mV/fC at
@@ -19,8 +19,8 @@
 .subckt diff_network PZ DIFF VSS
 * C_0 = N C_F (2 mV/fC) / (3.0 mV/fC) = 5.333 pF
 XC0 DIFF PZ cap_cmim w=59.58e-6 l=59.58e-6 m=1
-* R_0 = tau_n / (A0 C_0) = 30.7 kOhm
-XR0 DIFF PZ VSS rppd w=2e-6 l=237.32e-6 b=0 m=1
+* R_0 = tau_n / (A0 C_0) = 30.9 kOhm
+XR0 DIFF PZ VSS rppd w=2e-6 l=239.16e-6 b=0 m=1
 XCW1 PZ VSS cparasitic C=30f
 XCW2 DIFF VSS cparasitic C=30f
 .ends diff_network
@@ -34,12 +34,12 @@ XR6 IN VG VSS rppd w=2e-6 l=60.19e-6 b=0 m=1
 * R1 = R2 = R = 12.5 kOhm
 XR1 OUT MID VSS rppd w=2e-6 l=96.46e-6 b=0 m=1
 XR2 MID VG VSS rppd w=2e-6 l=96.46e-6 b=0 m=1
-* C3 = tau_n / (A1 R) = 13.65 pF, two units, returned to VSS
-XC3A MID VSS cap_cmim w=67.41e-6 l=67.41e-6 m=1
-XC3B MID VSS cap_cmim w=67.41e-6 l=67.41e-6 m=1
-* C2 = C3 / (1 + (W1/A1)^2) = 11.59 pF, two units
-XC2A OUT VG cap_cmim w=62.10e-6 l=62.10e-6 m=1
-XC2B OUT VG cap_cmim w=62.10e-6 l=62.10e-6 m=1
+* C3 = tau_n / (A1 R) = 13.76 pF, two units, returned to VSS
+XC3A MID VSS cap_cmim w=67.67e-6 l=67.67e-6 m=1
+XC3B MID VSS cap_cmim w=67.67e-6 l=67.67e-6 m=1
+* C2 = C3 / (1 + (W1/A1)^2) = 11.68 pF, two units
+XC2A OUT VG cap_cmim w=62.34e-6 l=62.34e-6 m=1
+XC2B OUT VG cap_cmim w=62.34e-6 l=62.34e-6 m=1
 XCW1 VG VSS cparasitic C=30f
 XCW2 OUT VSS cparasitic C=30f
 XCW3 MID VSS cparasitic C=20f
@@ -52,10 +52,10 @@ XR6 IN VG VSS rppd w=2e-6 l=219.57e-6 b=0 m=1
 * R1 = R2 = R = 25 kOhm
 XR1 OUT MID VSS rppd w=2e-6 l=193.19e-6 b=0 m=1
 XR2 MID VG VSS rppd w=2e-6 l=193.19e-6 b=0 m=1
-* C3 = tau_n / (A2 R) = 8.035 pF, returned to VSS
-XC3 MID VSS cap_cmim w=73.14e-6 l=73.14e-6 m=1
-* C2 = C3 / (1 + (W2/A2)^2) = 3.711 pF
-XC2 OUT VG cap_cmim w=49.68e-6 l=49.68e-6 m=1
+* C3 = tau_n / (A2 R) = 8.098 pF, returned to VSS
+XC3 MID VSS cap_cmim w=73.42e-6 l=73.42e-6 m=1
+* C2 = C3 / (1 + (W2/A2)^2) = 3.739 pF
+XC2 OUT VG cap_cmim w=49.87e-6 l=49.87e-6 m=1
 XCW1 VG VSS cparasitic C=30f
 XCW2 OUT VSS cparasitic C=30f
 XCW3 MID VSS cparasitic C=20f
@@ -77,6 +77,21 @@ XCFA REF VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
 XCFB REF VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
 .ends bt2_reference
 
+* reference filter
+* VIN_REF carries the flicker noise of its replica and of the bias core, and
+* the differentiator and bt1 amplifiers take it at their non-inverting inputs,
+* where it counts like their own input noise. 500 kOhm with 20 pF puts the pole
+* at 16 kHz, where the shaper passes about 1% of its peak gain; the resistor's
+* own noise is then 2.4 nV/rtHz at the shaper's band, a fifth of an amplifier's.
+* The gate leakage of the two inputs (at most 0.2 nA) offsets REFS by 0.1 mV.
+.subckt reference_filter VIN_REF REFS VSS
+* R = 500 kOhm (w = 0.5 um, 517.5 Ohm/um)
+XRR VIN_REF REFS VSS rppd w=0.5e-6 l=966e-6 b=0 m=1
+* C = 20 pF, two units, returned to VSS, the source rail of the nMOS input pairs
+XCRA REFS VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
+XCRB REFS VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
+.ends reference_filter
+
 * output filter
 * bt2 passes its own amplifier noise at unity gain up to its loop bandwidth,
 * about 20 MHz, which adds some 160 e- rms. This RC outside the loop cuts it
@@ -91,12 +106,15 @@ XCOB OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
 
 .subckt slow_shaper VDD VSS PZ VIN_REF VREF2 IB_DIFF IB_BT1 IB_BT2 SLOW_OUT
 
+* VIN_REF through a 10 us filter for the differentiator and bt1
+xref_filter VIN_REF REFS VSS reference_filter
+
 * differentiator, DIFF rises
-xdiff_amp VDD VSS VIN_REF PZ DIFF IB_DIFF shaper_amp
+xdiff_amp VDD VSS REFS PZ DIFF IB_DIFF shaper_amp
 xdiff_net PZ DIFF VSS diff_network
 
 * bt1, falls
-xbt1_amp VDD VSS VIN_REF VG1 BT1 IB_BT1 shaper_amp
+xbt1_amp VDD VSS REFS VG1 BT1 IB_BT1 shaper_amp
 xbt1_net DIFF VG1 BT1 VSS bt1_network
 
 * bt2, rises

@@ -58,18 +58,18 @@ C {lab_pin.sym} 280 300 0 0 {name=l30 lab=NB}
 C {lab_pin.sym} 320 330 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l32 lab=VSS}
 T {tail 67 uA} 340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN1 l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN1 l=1u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l33 lab=F1}
 C {lab_pin.sym} 580 300 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 620 330 0 0 {name=l35 lab=TAIL}
 C {lab_pin.sym} 620 300 0 0 {name=l36 lab=VSS}
-T {input pair, weak inversion for noise} 640 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MN2 l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair 160/1 um, weak inversion: its gm refers the folding noise} 640 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MN2 l=1u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l37 lab=F2}
 C {lab_pin.sym} 880 300 0 0 {name=l38 lab=INP}
 C {lab_pin.sym} 920 330 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 920 300 0 0 {name=l40 lab=VSS}
-T {input pair, weak inversion for noise} 940 230 0 0 0.2 0.2 {}
+T {input pair 160/1 um, weak inversion: its gm refers the folding noise} 940 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP3 l=4u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=IB}

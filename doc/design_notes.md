@@ -192,9 +192,14 @@ kit subcircuit (x1.1, a MIM's) do not parse and are left out.
 slow and fast. With steps of at most 0.05 us every corner completes (bias within 5% after 36 us
 and the CSA nodes within 10 mV after 220 us at the slow corner), at 4.4 minutes a run.
 
-**The start-up bench still stops at one crossing.** At ss, 1.08 V, -20 C with bcs passives the
-0.05 us steps end with "timestep too small" on VDD at 82 us, where POR releases (`make
-crossings`). No fix yet; it stands in the pending list.
+**The start-up bench stopped at one crossing.** At ss, 1.08 V, -20 C with bcs passives the
+0.05 us steps ended with "timestep too small" on VDD at 82 us, where POR releases (`make
+crossings` of commit bb76c86). After the shaper amplifier change above, the same bench runs
+through there: bias within 5% after 26.4 us and the CSA nodes within 10 mV after 149.6 us
+(`signoff sim studies/crossings.toml startup --corner ss_bcs`). Two variants of the deck run in
+the same study, one with `option method=gear reltol=1e-4` and one with steps of at most 0.02 us,
+gave the same figures to within 0.1%. The stop was a numerical event of that operating point, not
+a fault of the start-up; nothing in the bias, POR or CSA changed.
 
 **The capacitance measurement of the test-mode bench lost its operating point.** The corner's
 C_INJ was first taken from an AC run of a copy of the capacitor, and at the fast corner that AC
@@ -236,6 +241,49 @@ cascode gate at 0.12 V, the folding sources dominated the noise and the differen
 50 degrees. The bias diodes were resized, the folding sources moved to L = 4 um, the input pair to
 40/2 um and the cascodes to L = 1 um (which also halves the systematic offset), with 1.3 pF and
 5 kOhm of Miller compensation.
+
+**With the CSA drawn, the shaper amplifiers and VIN_REF still held ENC above 300 e-.** The
+channel with the extracted CSA gave 332, 325 and 349 e- at tt, slow and fast. Split by device
+(`make noise-devices` at each corner), the differentiator and bt1 amplifiers gave about 130 e-
+each and the bias core and replicas 135 to 160 e-. Two causes. In each shaper_amp the input pair
+(40/2 um, 34 uA each at tt) sat at gm/I_D of about 12 at the fast corner, so the folding sources'
+current noise was referred through a small g_m1 and weighed as much as the pair itself. And the
+differentiator and bt1 amplifiers took VIN_REF straight on their non-inverting inputs, where the
+flicker noise of its replica and of the bias core counts like their own input noise. The pairs are
+now 160/1 um (gm/I_D of about 26 at tt, the same current and twice the gate area), and a
+500 kOhm, 20 pF filter (16 kHz) feeds VIN_REF to the two amplifiers as REFS. Wider pairs gave
+diminishing returns: 240/1 and 320/1 um saved 4 and 6 e- more at fast. The peaking time fell by
+3.6 ns with the faster amplifiers, so tau_n went from 241.8 to 243.7 ns (R_0 and the bridged-T
+capacitors by 0.78%), which gives 394.9, 475.6 and 323.4 ns at tt, slow and fast (pulse bench).
+The three shaper loops keep 60.6 to 74.1 degrees over tt, slow and fast (pm_diff at fast is the
+least), INL is 0.30 %FS at slow, power 2.538 mW at tt, and psr 0.35 fC at fast, each from
+`signoff sim` of one bench at one corner. The noise bench gives 291.2 e- at fast.
+
+ENC in e- rms from `make noise-devices` (channel with the extracted CSA, every row but the total
+in quadrature), before (commit 80ba7e7) and after the change:
+
+| Source | slow before | slow after | tt before | tt after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| R_0 | 124 | 124 | 128 | 128 | 132 | 132 |
+| differentiator amplifier | 120 | 78 | 126 | 78 | 134 | 81 |
+| bt1 amplifier | 122 | 78 | 128 | 78 | 136 | 81 |
+| bt2 amplifier | 71 | 48 | 75 | 47 | 86 | 50 |
+| bt1 network | 82 | 83 | 85 | 85 | 88 | 88 |
+| bt2 network | 77 | 78 | 80 | 80 | 83 | 83 |
+| bt2 reference divider | 47 | 47 | 48 | 48 | 51 | 50 |
+| reference filter (REFS, new) | - | 29 | - | 30 | - | 30 |
+| bias core and replicas | 160 | 121 | 147 | 108 | 135 | 91 |
+| M1 | 97 | 98 | 101 | 101 | 107 | 107 |
+| M_F | 33 | 33 | 54 | 54 | 82 | 82 |
+| every csa device | 116 | 116 | 128 | 128 | 150 | 151 |
+| channel | 325 | 275 | 332 | 279 | 349 | 291 |
+
+Two more levers were tried and left out. Eight more pole-zero units (N = 24, C_0 = 8 pF, R_0 =
+20.5 kOhm) took R_0 from 132 to 108 e- and the channel to 280 e- at fast, but 12 pF of C_PZC on
+CSA_OUT slowed the fast path to 45.5 ns at the slow corner, against 40 ns (fast bench). Taking the
+bt2 reference divider from REFS instead of VIN_REF gave 293 e- at fast against 291: VREF2 does
+not follow VIN_REF's noise, so the divider no longer cancels it. The next lever is the bias core
+itself, whose nMOS diode MN1 alone gives 78 e- at slow through its flicker noise.
 
 ## Fast shaper
 
