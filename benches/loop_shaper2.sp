@@ -36,8 +36,8 @@ cload SLOW_OUT VSS 1p
 
 .control
 * Newton starts from the corner's operating point (the nodesets above, make nodesets); where it
-* fails, a 300 us power-up transient stands in, with no gmin or source stepping
-optran 1 0 0 50n 300u 20u
+* fails, source stepping, and then a 300 us power-up transient
+optran 1 0 1 50n 300u 20u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -13,9 +13,9 @@ itest 0 in dc 0 ac 1
 
 .control
 * Newton starts from the corner's operating point (benches/nodesets/channel.spice, through the testbed);
-* where it fails, a 300 us power-up transient stands in, with no gmin or source stepping. POR
+* where it fails, source stepping, and where that fails too, a 300 us power-up transient. POR
 * releases within 110 us at every corner, and the post checks that it has.
-optran 1 0 0 50n 300u 20u
+optran 1 0 1 50n 300u 20u
 set wr_singlescale
 set wr_vecnames
 noise v(slow_out) itest dec 20 100 100meg

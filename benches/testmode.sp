@@ -38,9 +38,9 @@ vcinj cplus 0 pwl(0 0 0.5u 0 0.6u 0.05)
 set num_threads=1
 
 * Newton starts from the corner's operating point (benches/nodesets/channel.spice, through the testbed);
-* where it fails, a 300 us power-up transient stands in, with no gmin or source stepping. POR
+* where it fails, source stepping, and where that fails too, a 300 us power-up transient. POR
 * releases within 110 us at every corner, and the post checks that it has.
-optran 1 0 0 50n 300u 20u
+optran 1 0 1 50n 300u 20u
 set wr_singlescale
 set wr_vecnames
 

@@ -60,8 +60,9 @@ def read_nodes(path):
 
 OP_CONTROL = """.control
 set num_threads=1
-* Newton from the nodesets; where it fails, the 300 us power-up transient of every bench
-optran 1 0 0 50n 300u 20u
+* Newton from the nodesets; where it fails, source stepping and the 300 us power-up transient of
+* every bench
+optran 1 0 1 50n 300u 20u
 op
 wrnodev nodes.txt
 let vdd_v = v(vdd)

@@ -14,14 +14,14 @@
 * Cd = 0.80 pF, the only load on CSA_OUT, bottom plate on the driven side
 xcd MID CSA_OUT cap_cmim w=23.04u l=23.04u
 
-* R1 = tau / Cd = 26 ns / 0.80 pF = 32.5 kOhm
-xr1 MID VIRT VSS rppd w=0.5e-6 l=62.85e-6 b=0
+* R1 = tau / Cd = 23 ns / 0.80 pF = 28.75 kOhm
+xr1 MID VIRT VSS rppd w=0.5e-6 l=55.59e-6 b=0
 
 * Cf = Cd / 2 = 0.40 pF, bottom plate on the output
 xcf VIRT OUT cap_cmim w=16.28u l=16.28u
 
-* Rf = tau / Cf = 26 ns / 0.40 pF = 65 kOhm, also sets the output DC level
-xrf OUT VIRT VSS rppd w=0.5e-6 l=125.8e-6 b=0
+* Rf = tau / Cf = 23 ns / 0.40 pF = 57.5 kOhm, also sets the output DC level
+xrf OUT VIRT VSS rppd w=0.5e-6 l=111.27e-6 b=0
 
 * wire loads
 xwv VIRT VSS cparasitic C=10f

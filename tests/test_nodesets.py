@@ -95,7 +95,7 @@ def test_operating_point_deck(tmp_path):
     lines = deck.splitlines()
     assert lines[0] == "Loop gain of a made-up stage, title on the first line"
     assert "ac dec" not in deck and deck.count(".control") == 1
-    assert "wrnodev nodes.txt" in deck and "optran 1 0 0" in deck
+    assert "wrnodev nodes.txt" in deck and "optran 1 0 1" in deck
     assert lines[-1] == ".end" and "r2 OUT 0 1k" in deck
     with pytest.raises(nodesets.NodesetError):
         nodesets.op_deck("title\nr1 a 0 1\n.end\n")

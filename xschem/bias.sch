@@ -425,6 +425,10 @@ C {sg13g2_pr/cap_cpara.sym} 2100 2100 0 0 {name=CPV model=cparasitic C=20f spice
 C {lab_pin.sym} 2100 2070 0 0 {name=l295 lab=VIN_REF}
 C {lab_pin.sym} 2100 2130 0 0 {name=l296 lab=VSS}
 T {wire} 2140 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 2100 0 0 {name=CPORW model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2400 2070 0 0 {name=l295a lab=POR}
+C {lab_pin.sym} 2400 2130 0 0 {name=l296a lab=VSS}
+T {POR line to the CSA and the eight injection units, wire} 2440 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RNB w=0.5e-6 l=400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l297 lab=NB}
 C {lab_pin.sym} 0 2430 0 0 {name=l298 lab=NBF}

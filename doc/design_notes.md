@@ -201,6 +201,20 @@ the same study, one with `option method=gear reltol=1e-4` and one with steps of 
 gave the same figures to within 0.1%. The stop was a numerical event of that operating point, not
 a fault of the start-up; nothing in the bias, POR or CSA changed.
 
+**The stop moved to another crossing.** The same `make crossings` run (commit 5512109) then
+stopped at ff, 1.32 V, -20 C with bcs passives: the startup bench with "timestep too small" on VDD
+at 63.49 us, the instant POR began to fall, and the pulse and fast benches in their operating
+point, where Newton from the fast corner's nodesets (taken at 85 C) ended in NaN and the power-up
+transient started from it. At that crossing `option method=gear reltol=1e-4` stopped at the same
+instant, steps of at most 0.02 us ran through (22.9 us and 72.9 us, as at commit bb76c86) with
+at least 2.5 times as many steps, and 50 fF on the POR line ran through with the bench's own 0.05 us
+steps (22.9 us and 72.9 us). POR drives the reset switches of the CSA and the eight injection
+units across the channel, so it now carries that estimate of its wire load in the bias schematic
+(CPORW). For the operating point, every bench's `optran` now allows source stepping between Newton
+and the power-up transient (`optran 1 0 1`): at that crossing source stepping finds the operating
+point, and the pulse and fast benches give 317.6 and 25.5 ns. At the sign-off corners Newton
+converges from the nodesets, so nothing there changes.
+
 **The capacitance measurement of the test-mode bench lost its operating point.** The corner's
 C_INJ was first taken from an AC run of a copy of the capacitor, and at the fast corner that AC
 run's operating point failed while every transient of the same deck converged. A 1 V step on the
@@ -303,6 +317,16 @@ the slow corner 0.6 ns over the stretch row's 40 ns. R1 and Rf now give 26 ns, w
 fast path to 32.5, 39.1 and 26.5 ns at tt, slow and fast (`signoff sim signoff/pudex.toml fast
 --corner tt,slow,fast`) with no change of current. The fast loop keeps 83.7 degrees of phase
 margin at the slow corner.
+
+**The fast path slowed to 41.5 ns at the slow corner when VIN_REF was filtered.** After the
+shaper amplifier change and the REFS filter (Slow shaper above), the fast bench gave 33.9, 41.5
+and 28.1 ns at tt, slow and fast. A copy with the differentiator and bt1 amplifiers back on
+VIN_REF itself, the new input pairs kept, gave 38.0 ns at slow. The fast amplifier takes VIN_REF
+as its reference, and the 160 um wide input pairs of the slow amplifiers had coupled the pulse
+into it, which shortened the fast pulse; with REFS between them the fast path shows its own
+timing. R1 and Rf now give tau = 23 ns, which moves the fast path to 31.1, 38.1 and 25.8 ns at
+tt, slow and fast (fast bench, one corner a run), with 84.6 degrees of phase margin at slow and
+no change of current.
 
 **The peaking time leaves its window at four crossings.** `make crossings` (commit bb76c86) gives
 486.7 ns at ss, 1.08 V, 85 C with wcs passives and 317.5 ns at ff, 1.32 V, -20 C with bcs,
