@@ -401,22 +401,23 @@ C {lab_pin.sym} 620 2070 0 0 {name=l275 lab=PN}
 C {lab_pin.sym} 580 2100 0 0 {name=l276 lab=PC}
 C {lab_pin.sym} 620 2130 0 0 {name=l277 lab=VSS}
 C {lab_pin.sym} 620 2100 0 0 {name=l278 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2100 0 0 {name=MI2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {POR buffer, L 1 um: a slow edge on the reset switches} 940 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2100 0 0 {name=MI2P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2070 0 0 {name=l279 lab=VDD}
 C {lab_pin.sym} 880 2100 0 0 {name=l280 lab=PN}
 C {lab_pin.sym} 920 2130 0 0 {name=l281 lab=PO2}
 C {lab_pin.sym} 920 2100 0 0 {name=l282 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MI2N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 0 {name=l283 lab=PO2}
 C {lab_pin.sym} 1180 2100 0 0 {name=l284 lab=PN}
 C {lab_pin.sym} 1220 2130 0 0 {name=l285 lab=VSS}
 C {lab_pin.sym} 1220 2100 0 0 {name=l286 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2100 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2100 0 0 {name=MI3P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2070 0 0 {name=l287 lab=VDD}
 C {lab_pin.sym} 1480 2100 0 0 {name=l288 lab=PO2}
 C {lab_pin.sym} 1520 2130 0 0 {name=l289 lab=POR}
 C {lab_pin.sym} 1520 2100 0 0 {name=l290 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2100 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2100 0 0 {name=MI3N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2070 0 0 {name=l291 lab=POR}
 C {lab_pin.sym} 1780 2100 0 0 {name=l292 lab=PO2}
 C {lab_pin.sym} 1820 2130 0 0 {name=l293 lab=VSS}
