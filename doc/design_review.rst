@@ -167,8 +167,10 @@ pattern carries no park error at all.
    * - L3
      - Peaking time within 0.7% and 1.3% of its limits at the CI corners.
      - serious
-     - The slow path is unchanged, so the typical stays at 395.8 ns.
-     - ``pulse`` bench, row ``peaking_time``
+     - After the shaper amplifier change tau_n is 243.7 ns, which re-centres the typical at
+       394.9 ns (475.6 and 323.4 ns at slow and fast). Five crossings leave the window by up to
+       3.9 ns, a listed miss that no centring of the untrimmed shaper avoids.
+     - ``pulse`` bench, row ``peaking_time``; ``make crossings``
    * - L4
      - Leaf schematics were device grids with no wires, and no cell had a symbol.
      - minor
@@ -177,9 +179,9 @@ pattern carries no park error at all.
    * - L5
      - Newton finds no operating point, so a power-up transient stands in for it.
      - minor
-     - Newton now starts from nodesets of each corner's operating point and converges; the
-       power-up transient stays as the fallback, and every pulse record is refused with POR
-       asserted.
+     - Newton now starts from nodesets of each corner's operating point and converges; source
+       stepping and then the power-up transient stay as the fallbacks, and every pulse record is
+       refused with POR asserted.
      - every pulse measurement, ``make nodesets``
    * - V1
      - A pattern fired again at once piles its charge onto C_F.

@@ -101,11 +101,12 @@ Nothing here comes from the model yet.
 | flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | | | | not built |
 
 The crossings of supply, temperature and passive corners that the sign-off corners do not pair
-are in `doc/crossings.md`, with overload recovery and start-up from other supply ramps. At four
-of them the peaking time leaves its window by up to 6.7 ns, which is listed as open.
+are in `doc/crossings.md`, with overload recovery and start-up from other supply ramps. At five
+of them the peaking time leaves its window by up to 3.9 ns, which is listed as open: those
+crossings spread the shaper's time constants by more than the window allows, with no trim.
 
-ENC stays above the design's aim of 300 e- at every corner (326 e- at slow, 350 e- at fast);
-`signoff/pending` gives the reason for this and every other open item. The planted faults (the
+ENC is within the design's aim of 300 e- at every corner, and `signoff/pending` gives the reason
+for every open item. The planted faults (the
 shaper amplifier's Miller capacitor returned to VSS, caught by pm_diff, and the POR inverter's
 pMOS well tapped to VWELL in the layout, caught by LVS) are caught in their configurations.
 

@@ -215,6 +215,18 @@ and the power-up transient (`optran 1 0 1`): at that crossing source stepping fi
 point, and the pulse and fast benches give 317.6 and 25.5 ns. At the sign-off corners Newton
 converges from the nodesets, so nothing there changes.
 
+**Start-up from a 1 us ramp then stopped at tt.** With the 50 fF, `make startup-ramps` (commit
+e45673b) stopped at 70.1 us with "timestep too small" on VDD, again in the step where POR began
+to fall, with `option method=gear` at the same instant, while 0.02 us steps ran through. Each
+stop sat at the first step of POR's edge, which the two last inverters of the POR chain (0.13 um
+channels) drove onto the reset switches of both boosters and the eight injection units. Those two
+inverters now have 1 um channels at the same widths, so they drive the edge with roughly an
+eighth of the current; nothing needs a fast edge there, and the switches release their charge
+more gently. With
+it, 130 us of start-up ran through at tt from the 1 us ramp and at tt, slow, fast, ss_bcs and
+ff_high_cold from the 10 us ramp (study runs of the startup bench cut at 130 us), and the
+records in doc/crossings.md were run again with it.
+
 **The capacitance measurement of the test-mode bench lost its operating point.** The corner's
 C_INJ was first taken from an AC run of a copy of the capacitor, and at the fast corner that AC
 run's operating point failed while every transient of the same deck converged. A 1 V step on the
