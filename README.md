@@ -54,9 +54,9 @@ IN only while PARK is low.
 
 ## Results
 
-The figures come from `make test` (through `.ci/run`) on a clean clone of commit 0e93629, which
+The figures come from `make test` (through `.ci/run`) on a clean clone of commit abb511e, which
 ran `signoff run` on signoff/pudex.toml (SIGNOFF OPEN, all that failed is pending) and
-signoff/pudex_csa.toml (SIGNOFF PASS) in 26.5 minutes on two cores. Every channel bench simulates
+signoff/pudex_csa.toml (SIGNOFF PASS) in 23.0 minutes on two cores. Every channel bench simulates
 the drawn CSA from its C-only extraction (parallel fingers merged, see `make extract`); bias,
 pzc, the shaper and fast amplifiers and the injection units are schematics with estimated wire
 loads. signoff labels these rows "on the schematic" because the configuration is of kind models.
@@ -67,29 +67,29 @@ Nothing here comes from the model yet.
 
 | Row | Limit | Worst | At | Margin | Status |
 |---|---|---|---|---|---|
-| function_typ, slow peak at 40 fC | 180 to 220 mV | 201.1 mV | tt | 18.9 mV | met |
-| function, slow peak at 40 fC | 160 to 240 mV | 182.5 mV | slow | 22.5 mV | met |
-| inl, 10 to 70 fC | 2 %FS | 0.27 %FS | slow | 1.73 %FS | met |
-| enc, 2 pF, from .noise | 400 e- rms | 349.8 e- | fast | 50 e- | met |
-| enc_stretch | 250 e- rms | 349.8 e- | fast | -100 e- | stretch, missed |
-| peaking_time, from 1% of peak | 320 to 480 ns | 476.7 ns | slow | 3.3 ns | met |
-| undershoot after 40 fC | 2% of peak | 0.64% | slow | 1.36% | met |
-| undershoot_mismatch | 2% of peak | 0.66% | tt sample 10 | 1.34% | met |
-| psr, 10 mV sine, 0.1 to 5 MHz | 1 fC | 0.37 fC | fast | 0.63 fC | met |
-| test_charge, 10 and 40 fC, single, 1100 and 1010 | 3% | 0.40% | fast | 2.6% | met |
-| test_charge_mismatch | 3% | 0.43% | tt sample 3 | 2.57% | met |
-| power at 1.2 V, 27 C | 3 mW | 2.537 mW | tt | 0.46 mW | met |
-| fast_peaking_time | 22 to 40 ns | 39.1 ns | slow | 0.9 ns | stretch, met |
-| pm_csa | 45 deg | 81.7 deg | slow | 36.7 deg | met |
-| pm_csa_drawn (pudex_csa, Magic's extraction as it is) | 45 deg | 81.7 deg | slow | 36.7 deg | met |
-| pm_boost_n | 45 deg | 66.8 deg | slow | 21.8 deg | met |
+| function_typ, slow peak at 40 fC | 180 to 220 mV | 202.7 mV | tt | 17.3 mV | met |
+| function, slow peak at 40 fC | 160 to 240 mV | 220.9 mV | fast | 19.1 mV | met |
+| inl, 10 to 70 fC | 2 %FS | 0.30 %FS | slow | 1.70 %FS | met |
+| enc, 2 pF, from .noise | 400 e- rms | 291.2 e- | fast | 108.8 e- | met |
+| enc_stretch | 250 e- rms | 291.2 e- | fast | -41.2 e- | stretch, missed |
+| peaking_time, from 1% of peak | 320 to 480 ns | 323.4 ns | fast | 3.4 ns | met |
+| undershoot after 40 fC | 2% of peak | 0.58% | slow | 1.42% | met |
+| undershoot_mismatch | 2% of peak | 0.56% | tt sample 10 | 1.44% | met |
+| psr, 10 mV sine, 0.1 to 5 MHz | 1 fC | 0.35 fC | fast | 0.65 fC | met |
+| test_charge, 10 and 40 fC, single, 1100 and 1010 | 3% | 0.50% | slow | 2.50% | met |
+| test_charge_mismatch | 3% | 0.36% | tt sample 2 | 2.64% | met |
+| power at 1.2 V, 27 C | 3 mW | 2.539 mW | tt | 0.46 mW | met |
+| fast_peaking_time | 22 to 40 ns | 38.1 ns | slow | 1.9 ns | stretch, met |
+| pm_csa | 45 deg | 84.0 deg | slow | 39.0 deg | met |
+| pm_csa_drawn (pudex_csa, Magic's extraction as it is) | 45 deg | 84.0 deg | slow | 39.0 deg | met |
+| pm_boost_n | 45 deg | 66.7 deg | slow | 21.7 deg | met |
 | pm_boost_p | 45 deg | 96.7 deg | slow | 51.7 deg | met |
-| pm_diff | 45 deg | 67.1 deg | fast | 22.1 deg | met |
-| pm_shaper1 | 45 deg | 70.4 deg | fast | 25.4 deg | met |
-| pm_shaper2 | 45 deg | 75.6 deg | fast | 30.6 deg | met |
-| pm_fast | 45 deg | 83.7 deg | slow | 38.7 deg | met |
+| pm_diff | 45 deg | 60.6 deg | fast | 15.6 deg | met |
+| pm_shaper1 | 45 deg | 62.7 deg | fast | 17.7 deg | met |
+| pm_shaper2 | 45 deg | 70.2 deg | fast | 25.2 deg | met |
+| pm_fast | 45 deg | 84.6 deg | slow | 39.6 deg | met |
 | startup_bias | 50 us | 35.9 us | slow | 14.1 us | met |
-| startup_boosters | 1000 us | 219.9 us | slow | 780 us | met |
+| startup_boosters | 1000 us | 219.7 us | slow | 780 us | met |
 | boost_n_gain (project row) | 15 dB | 27.9 dB | fast | 12.9 dB | met |
 | boost_p_gain (project row) | 15 dB | 17.3 dB | fast | 2.3 dB | met |
 | boost_n_corner (project row) | 0.5 to 5 kHz | 1596 Hz | slow | 1.1 kHz | met |
