@@ -81,8 +81,9 @@ XCFB REF VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
 * VIN_REF carries the flicker noise of its replica and of the bias core, and
 * the differentiator and bt1 amplifiers take it at their non-inverting inputs,
 * where it counts like their own input noise. 500 kOhm with 20 pF puts the pole
-* at 16 kHz, where the shaper passes about 1% of its peak gain; the resistor's
-* own noise is then 2.4 nV/rtHz at the shaper's band, a fifth of an amplifier's.
+* at 16 kHz, below the shaper's band. The resistor's own noise below that pole
+* still reaches SLOW_OUT: about 30 e- of ENC at each corner (make noise-devices),
+* while the bias core and replicas fell from 135 to 91 e- at the fast corner.
 * The gate leakage of the two inputs (at most 0.2 nA) offsets REFS by 0.1 mV.
 .subckt reference_filter VIN_REF REFS VSS
 * R = 500 kOhm (w = 0.5 um, 517.5 Ohm/um)

@@ -221,9 +221,7 @@ to fall, with `option method=gear` at the same instant, while 0.02 us steps ran 
 stop sat at the first step of POR's edge, which the two last inverters of the POR chain (0.13 um
 channels) drove onto the reset switches of both boosters and the eight injection units. Those two
 inverters now have 1 um channels at the same widths, so they drive the edge with roughly an
-eighth of the current; nothing needs a fast edge there, and the switches release their charge
-more gently. With
-it, 130 us of start-up ran through at tt from the 1 us ramp and at tt, slow, fast, ss_bcs and
+eighth of the current; nothing needs a fast edge there. With it, 130 us of start-up ran through at tt from the 1 us ramp and at tt, slow, fast, ss_bcs and
 ff_high_cold from the 10 us ramp (study runs of the startup bench cut at 130 us), and the
 records in doc/crossings.md were run again with it.
 
@@ -307,8 +305,8 @@ in quadrature), before (commit 80ba7e7) and after the change:
 Two more levers were tried and left out. Eight more pole-zero units (N = 24, C_0 = 8 pF, R_0 =
 20.5 kOhm) took R_0 from 132 to 108 e- and the channel to 280 e- at fast, but 12 pF of C_PZC on
 CSA_OUT slowed the fast path to 45.5 ns at the slow corner, against 40 ns (fast bench). Taking the
-bt2 reference divider from REFS instead of VIN_REF gave 293 e- at fast against 291: VREF2 does
-not follow VIN_REF's noise, so the divider no longer cancels it. The next lever is the bias core
+bt2 reference divider from REFS instead of VIN_REF gave 293 e- at fast against 291, a sign that VREF2
+does not follow VIN_REF's noise closely enough for the divider to cancel it. The next lever is the bias core
 itself, whose nMOS diode MN1 alone gives 78 e- at slow through its flicker noise.
 
 ## Fast shaper
@@ -334,9 +332,9 @@ margin at the slow corner.
 shaper amplifier change and the REFS filter (Slow shaper above), the fast bench gave 33.9, 41.5
 and 28.1 ns at tt, slow and fast. A copy with the differentiator and bt1 amplifiers back on
 VIN_REF itself, the new input pairs kept, gave 38.0 ns at slow. The fast amplifier takes VIN_REF
-as its reference, and the 160 um wide input pairs of the slow amplifiers had coupled the pulse
-into it, which shortened the fast pulse; with REFS between them the fast path shows its own
-timing. R1 and Rf now give tau = 23 ns, which moves the fast path to 31.1, 38.1 and 25.8 ns at
+as its reference, so this points to the slow amplifiers' input pairs coupling the pulse into
+VIN_REF and shortening the fast pulse, which REFS now blocks; the coupling itself was not
+measured. R1 and Rf now give tau = 23 ns, which moves the fast path to 31.1, 38.1 and 25.8 ns at
 tt, slow and fast (fast bench, one corner a run), with 84.6 degrees of phase margin at slow and
 no change of current.
 
