@@ -156,7 +156,7 @@ def supply(folder):
     return {"psr_fc": charge * 1e15, "psr_worst_hz": float(frequency[worst])}
 
 
-PATTERNS = ("1000", "1100", "1010")
+PATTERNS = ("10000000", "11000000", "10100000")
 PULSE_WINDOW = 2e-6
 
 
@@ -193,9 +193,9 @@ def pattern_record(folder, pattern, charge):
 def testmode(folder):
     """Injection peaks against detector peaks of this corner's C_INJ times the step.
 
-    For each charge (the suffix of detector_*.txt) the first injection is read from the pattern 1000
-    against the baseline before it, and the second injections of 1100 and 1010 from each record less
-    the record of 1000.
+    For each charge (the suffix of detector_*.txt) the first injection is read from the single pulse
+    10000000 against the baseline before it, and the second injections of 11000000 and 10100000 from
+    each record less the record of the single pulse.
     """
     charges = sorted(path.stem[len("detector_"):] for path in Path(folder).glob("detector_*.txt"))
     if not charges:
@@ -206,12 +206,12 @@ def testmode(folder):
         reference = measure.pulse_peak(*window(time, slow, start), start)[0]
 
         records = {pattern: pattern_record(folder, pattern, charge) for pattern in PATTERNS}
-        single_time, single_slow, single_edges = records["1000"]
+        single_time, single_slow, single_edges = records["10000000"]
         peaks = {"single": measure.pulse_peak(*window(single_time, single_slow, single_edges[0]), single_edges[0])[0]}
-        for pattern, bit in (("1100", 1), ("1010", 2)):
+        for pattern, bit in (("11000000", 1), ("10100000", 2)):
             time, slow, edges = records[pattern]
             if abs(edges[0] - single_edges[0]) > 5e-9:
-                raise MeasureError(f"pattern {pattern} at {charge} starts apart from 1000")
+                raise MeasureError(f"pattern {pattern} at {charge} starts apart from the single pulse")
             difference = slow - np.interp(time, single_time, single_slow)
             peaks[f"second_{pattern}"] = measure.pulse_peak(*window(time, difference, edges[bit]), edges[bit])[0]
 

@@ -131,7 +131,7 @@ def inj_column(time, cycle_index, set_bit):
 def make_testmode_files(folder, gains, charge=10e-15, suffix="10fc", por=0.0):
     """Detector record and the three pattern records, with the injections scaled by gains.
 
-    gains holds the first injection and the second ones of 1100 and 1010, each against the
+    gains holds the first injection and the second ones of 11000000 and 10100000, each against the
     detector's peak. Every record ends with a larger bump well after the pulses, as park rising
     at the end of the tail would give.
     """
@@ -141,8 +141,8 @@ def make_testmode_files(folder, gains, charge=10e-15, suffix="10fc", por=0.0):
     write(folder / f"detector_{suffix}.txt", {"time": time, "slow": 0.4 + shaped(time, FIRE, height),
                                               "idet": detector(time, FIRE, charge), "por": np.zeros_like(time)})
     first = shaped(time, FIRE, gains[0] * height)
-    seconds = {"1000": 0, "1100": shaped(time, FIRE + CYCLE, gains[1] * height),
-               "1010": shaped(time, FIRE + 2 * CYCLE, gains[2] * height)}
+    seconds = {"10000000": 0, "11000000": shaped(time, FIRE + CYCLE, gains[1] * height),
+               "10100000": shaped(time, FIRE + 2 * CYCLE, gains[2] * height)}
     for pattern, second in seconds.items():
         columns = {"time": time, "slow": 0.4 + first + second + bump}
         for bit, value in enumerate(pattern):
@@ -156,8 +156,8 @@ def test_testmode_reads_each_injection(tmp_path):
     make_testmode_files(tmp_path, (1.01, 0.98, 1.005))
     figures = post.testmode(tmp_path)
     assert figures["error_single_10fc_pct"] == pytest.approx(1.0, abs=0.05)
-    assert figures["error_second_1100_10fc_pct"] == pytest.approx(-2.0, abs=0.05)
-    assert figures["error_second_1010_10fc_pct"] == pytest.approx(0.5, abs=0.05)
+    assert figures["error_second_11000000_10fc_pct"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["error_second_10100000_10fc_pct"] == pytest.approx(0.5, abs=0.05)
     assert figures["error_pct"] == pytest.approx(2.0, abs=0.05)
 
 
@@ -172,27 +172,27 @@ def test_testmode_takes_the_worst_charge(tmp_path):
     make_testmode_files(tmp_path, (1.0, 1.01, 1.0), charge=10e-15, suffix="10fc")
     make_testmode_files(tmp_path, (1.0, 1.0, 0.975), charge=40e-15, suffix="40fc")
     figures = post.testmode(tmp_path)
-    assert figures["error_second_1010_40fc_pct"] == pytest.approx(-2.5, abs=0.05)
+    assert figures["error_second_10100000_40fc_pct"] == pytest.approx(-2.5, abs=0.05)
     assert figures["error_pct"] == pytest.approx(2.5, abs=0.05)
 
 
 def test_testmode_needs_every_pattern(tmp_path):
     make_testmode_files(tmp_path, (1.0, 1.0, 1.0))
-    (tmp_path / "pattern_1010_10fc.txt").unlink()
+    (tmp_path / "pattern_10100000_10fc.txt").unlink()
     with pytest.raises(post.MeasureError, match="missing"):
         post.testmode(tmp_path)
 
 
 def test_testmode_refuses_a_record_of_another_pattern(tmp_path):
     make_testmode_files(tmp_path, (1.0, 1.0, 1.0))
-    (tmp_path / "pattern_1100_10fc.txt").write_text((tmp_path / "pattern_1000_10fc.txt").read_text())
+    (tmp_path / "pattern_11000000_10fc.txt").write_text((tmp_path / "pattern_10000000_10fc.txt").read_text())
     with pytest.raises(post.MeasureError, match="inj1 rises 0 times"):
         post.testmode(tmp_path)
 
 
 def test_testmode_refuses_swapped_bits(tmp_path):
     make_testmode_files(tmp_path, (1.0, 1.0, 1.0))
-    path = tmp_path / "pattern_1100_10fc.txt"
+    path = tmp_path / "pattern_11000000_10fc.txt"
     lines = path.read_text().splitlines()
     lines[0] = lines[0].replace("inj0 inj1", "inj1 inj0")
     path.write_text("\n".join(lines) + "\n")
@@ -208,7 +208,7 @@ def test_testmode_refuses_por_during_a_pattern(tmp_path):
 
 def test_testmode_refuses_a_garbled_record(tmp_path):
     make_testmode_files(tmp_path, (1.0, 1.0, 1.0))
-    path = tmp_path / "pattern_1010_10fc.txt"
+    path = tmp_path / "pattern_10100000_10fc.txt"
     path.write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises(post.MeasureError, match="unreadable"):
         post.testmode(tmp_path)

@@ -4,146 +4,211 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=A}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=B}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=VFB}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=VWELL}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=B}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=A}
-T {copy of C_F} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l3 lab=B}
-C {lab_pin.sym} 280 0 0 0 {name=l4 lab=VFB}
-C {lab_pin.sym} 320 30 0 0 {name=l5 lab=A}
-C {lab_pin.sym} 320 0 0 0 {name=l6 lab=VWELL}
-T {copy of M_F} 340 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=B}
-C {lab_pin.sym} 600 30 0 0 {name=l8 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=B}
-C {lab_pin.sym} 880 0 0 0 {name=l10 lab=VFB}
-C {lab_pin.sym} 920 30 0 0 {name=l11 lab=A}
-C {lab_pin.sym} 920 0 0 0 {name=l12 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C3 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l13 lab=B}
-C {lab_pin.sym} 1200 30 0 0 {name=l14 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M3 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l15 lab=B}
-C {lab_pin.sym} 1480 0 0 0 {name=l16 lab=VFB}
-C {lab_pin.sym} 1520 30 0 0 {name=l17 lab=A}
-C {lab_pin.sym} 1520 0 0 0 {name=l18 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C4 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l19 lab=B}
-C {lab_pin.sym} 1800 30 0 0 {name=l20 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M4 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 0 {name=l21 lab=B}
-C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=VFB}
-C {lab_pin.sym} 2120 30 0 0 {name=l23 lab=A}
-C {lab_pin.sym} 2120 0 0 0 {name=l24 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C5 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 0 {name=l25 lab=B}
-C {lab_pin.sym} 2400 30 0 0 {name=l26 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=M5 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -30 0 0 {name=l27 lab=B}
-C {lab_pin.sym} 2680 0 0 0 {name=l28 lab=VFB}
-C {lab_pin.sym} 2720 30 0 0 {name=l29 lab=A}
-C {lab_pin.sym} 2720 0 0 0 {name=l30 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C6 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l31 lab=B}
-C {lab_pin.sym} 0 330 0 0 {name=l32 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M6 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l33 lab=B}
-C {lab_pin.sym} 280 300 0 0 {name=l34 lab=VFB}
-C {lab_pin.sym} 320 330 0 0 {name=l35 lab=A}
-C {lab_pin.sym} 320 300 0 0 {name=l36 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C7 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l37 lab=B}
-C {lab_pin.sym} 600 330 0 0 {name=l38 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=M7 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l39 lab=B}
-C {lab_pin.sym} 880 300 0 0 {name=l40 lab=VFB}
-C {lab_pin.sym} 920 330 0 0 {name=l41 lab=A}
-C {lab_pin.sym} 920 300 0 0 {name=l42 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C8 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 0 {name=l43 lab=B}
-C {lab_pin.sym} 1200 330 0 0 {name=l44 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M8 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 0 {name=l45 lab=B}
-C {lab_pin.sym} 1480 300 0 0 {name=l46 lab=VFB}
-C {lab_pin.sym} 1520 330 0 0 {name=l47 lab=A}
-C {lab_pin.sym} 1520 300 0 0 {name=l48 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=C9 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 270 0 0 {name=l49 lab=B}
-C {lab_pin.sym} 1800 330 0 0 {name=l50 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=M9 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 0 {name=l51 lab=B}
-C {lab_pin.sym} 2080 300 0 0 {name=l52 lab=VFB}
-C {lab_pin.sym} 2120 330 0 0 {name=l53 lab=A}
-C {lab_pin.sym} 2120 300 0 0 {name=l54 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C10 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 270 0 0 {name=l55 lab=B}
-C {lab_pin.sym} 2400 330 0 0 {name=l56 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 300 0 0 {name=M10 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 270 0 0 {name=l57 lab=B}
-C {lab_pin.sym} 2680 300 0 0 {name=l58 lab=VFB}
-C {lab_pin.sym} 2720 330 0 0 {name=l59 lab=A}
-C {lab_pin.sym} 2720 300 0 0 {name=l60 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C11 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l61 lab=B}
-C {lab_pin.sym} 0 630 0 0 {name=l62 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M11 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l63 lab=B}
-C {lab_pin.sym} 280 600 0 0 {name=l64 lab=VFB}
-C {lab_pin.sym} 320 630 0 0 {name=l65 lab=A}
-C {lab_pin.sym} 320 600 0 0 {name=l66 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C12 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l67 lab=B}
-C {lab_pin.sym} 600 630 0 0 {name=l68 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M12 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l69 lab=B}
-C {lab_pin.sym} 880 600 0 0 {name=l70 lab=VFB}
-C {lab_pin.sym} 920 630 0 0 {name=l71 lab=A}
-C {lab_pin.sym} 920 600 0 0 {name=l72 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C13 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l73 lab=B}
-C {lab_pin.sym} 1200 630 0 0 {name=l74 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M13 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l75 lab=B}
-C {lab_pin.sym} 1480 600 0 0 {name=l76 lab=VFB}
-C {lab_pin.sym} 1520 630 0 0 {name=l77 lab=A}
-C {lab_pin.sym} 1520 600 0 0 {name=l78 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=C14 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 0 {name=l79 lab=B}
-C {lab_pin.sym} 1800 630 0 0 {name=l80 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=M14 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 0 {name=l81 lab=B}
-C {lab_pin.sym} 2080 600 0 0 {name=l82 lab=VFB}
-C {lab_pin.sym} 2120 630 0 0 {name=l83 lab=A}
-C {lab_pin.sym} 2120 600 0 0 {name=l84 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=C15 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 570 0 0 {name=l85 lab=B}
-C {lab_pin.sym} 2400 630 0 0 {name=l86 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 600 0 0 {name=M15 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 570 0 0 {name=l87 lab=B}
-C {lab_pin.sym} 2680 600 0 0 {name=l88 lab=VFB}
-C {lab_pin.sym} 2720 630 0 0 {name=l89 lab=A}
-C {lab_pin.sym} 2720 600 0 0 {name=l90 lab=VWELL}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C16 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l91 lab=B}
-C {lab_pin.sym} 0 930 0 0 {name=l92 lab=A}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=M16 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 870 0 0 {name=l93 lab=B}
-C {lab_pin.sym} 280 900 0 0 {name=l94 lab=VFB}
-C {lab_pin.sym} 320 930 0 0 {name=l95 lab=A}
-C {lab_pin.sym} 320 900 0 0 {name=l96 lab=VWELL}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CPA model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 870 0 0 {name=l97 lab=A}
-C {lab_pin.sym} 600 930 0 0 {name=l98 lab=VSS}
-T {wire} 640 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CPB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 870 0 0 {name=l99 lab=B}
-C {lab_pin.sym} 900 930 0 0 {name=l100 lab=VSS}
-T {wire} 940 830 0 0 0.2 0.2 {}
+N 0 0 0 80 {lab=A}
+N 0 140 0 220 {lab=B}
+N 170 0 170 80 {lab=A}
+N 170 140 170 220 {lab=B}
+N 170 110 210 110 {lab=VWELL}
+N 340 0 340 80 {lab=A}
+N 340 140 340 220 {lab=B}
+N 510 0 510 80 {lab=A}
+N 510 140 510 220 {lab=B}
+N 510 110 550 110 {lab=VWELL}
+N 680 0 680 80 {lab=A}
+N 680 140 680 220 {lab=B}
+N 850 0 850 80 {lab=A}
+N 850 140 850 220 {lab=B}
+N 850 110 890 110 {lab=VWELL}
+N 1020 0 1020 80 {lab=A}
+N 1020 140 1020 220 {lab=B}
+N 1190 0 1190 80 {lab=A}
+N 1190 140 1190 220 {lab=B}
+N 1190 110 1230 110 {lab=VWELL}
+N 0 220 0 300 {lab=B}
+N 0 360 0 440 {lab=A}
+N 170 220 170 300 {lab=B}
+N 170 360 170 440 {lab=A}
+N 170 330 210 330 {lab=VWELL}
+N 340 220 340 300 {lab=B}
+N 340 360 340 440 {lab=A}
+N 510 220 510 300 {lab=B}
+N 510 360 510 440 {lab=A}
+N 510 330 550 330 {lab=VWELL}
+N 680 220 680 300 {lab=B}
+N 680 360 680 440 {lab=A}
+N 850 220 850 300 {lab=B}
+N 850 360 850 440 {lab=A}
+N 850 330 890 330 {lab=VWELL}
+N 1020 220 1020 300 {lab=B}
+N 1020 360 1020 440 {lab=A}
+N 1190 220 1190 300 {lab=B}
+N 1190 360 1190 440 {lab=A}
+N 1190 330 1230 330 {lab=VWELL}
+N 0 440 0 520 {lab=A}
+N 0 580 0 660 {lab=B}
+N 170 440 170 520 {lab=A}
+N 170 580 170 660 {lab=B}
+N 170 550 210 550 {lab=VWELL}
+N 340 440 340 520 {lab=A}
+N 340 580 340 660 {lab=B}
+N 510 440 510 520 {lab=A}
+N 510 580 510 660 {lab=B}
+N 510 550 550 550 {lab=VWELL}
+N 680 440 680 520 {lab=A}
+N 680 580 680 660 {lab=B}
+N 850 440 850 520 {lab=A}
+N 850 580 850 660 {lab=B}
+N 850 550 890 550 {lab=VWELL}
+N 1020 440 1020 520 {lab=A}
+N 1020 580 1020 660 {lab=B}
+N 1190 440 1190 520 {lab=A}
+N 1190 580 1190 660 {lab=B}
+N 1190 550 1230 550 {lab=VWELL}
+N 0 660 0 740 {lab=B}
+N 0 800 0 880 {lab=A}
+N 170 660 170 740 {lab=B}
+N 170 800 170 880 {lab=A}
+N 170 770 210 770 {lab=VWELL}
+N 340 660 340 740 {lab=B}
+N 340 800 340 880 {lab=A}
+N 510 660 510 740 {lab=B}
+N 510 800 510 880 {lab=A}
+N 510 770 550 770 {lab=VWELL}
+N 680 660 680 740 {lab=B}
+N 680 800 680 880 {lab=A}
+N 850 660 850 740 {lab=B}
+N 850 800 850 880 {lab=A}
+N 850 770 890 770 {lab=VWELL}
+N 1020 660 1020 740 {lab=B}
+N 1020 800 1020 880 {lab=A}
+N 1190 660 1190 740 {lab=B}
+N 1190 800 1190 880 {lab=A}
+N 1190 770 1230 770 {lab=VWELL}
+N -80 0 0 0 {lab=A}
+N 0 0 170 0 {lab=A}
+N 170 0 340 0 {lab=A}
+N 340 0 510 0 {lab=A}
+N 510 0 680 0 {lab=A}
+N 680 0 850 0 {lab=A}
+N 850 0 1020 0 {lab=A}
+N 1020 0 1190 0 {lab=A}
+N 0 220 170 220 {lab=B}
+N 170 220 340 220 {lab=B}
+N 340 220 510 220 {lab=B}
+N 510 220 680 220 {lab=B}
+N 680 220 850 220 {lab=B}
+N 850 220 1020 220 {lab=B}
+N 1020 220 1190 220 {lab=B}
+N 1190 220 1360 220 {lab=B}
+N -80 440 0 440 {lab=A}
+N 0 440 170 440 {lab=A}
+N 170 440 340 440 {lab=A}
+N 340 440 510 440 {lab=A}
+N 510 440 680 440 {lab=A}
+N 680 440 850 440 {lab=A}
+N 850 440 1020 440 {lab=A}
+N 1020 440 1190 440 {lab=A}
+N 0 660 170 660 {lab=B}
+N 170 660 340 660 {lab=B}
+N 340 660 510 660 {lab=B}
+N 510 660 680 660 {lab=B}
+N 680 660 850 660 {lab=B}
+N 850 660 1020 660 {lab=B}
+N 1020 660 1190 660 {lab=B}
+N 1190 660 1360 660 {lab=B}
+N -80 880 0 880 {lab=A}
+N 0 880 170 880 {lab=A}
+N 170 880 340 880 {lab=A}
+N 340 880 510 880 {lab=A}
+N 510 880 680 880 {lab=A}
+N 680 880 850 880 {lab=A}
+N 850 880 1020 880 {lab=A}
+N 1020 880 1190 880 {lab=A}
+N -80 0 -80 440 {lab=A}
+N -80 440 -80 880 {lab=A}
+N 1360 220 1360 440 {lab=B}
+N 1360 440 1360 660 {lab=B}
+N -200 440 -160 440 {lab=A}
+N -160 440 -80 440 {lab=A}
+N 1360 440 1440 440 {lab=B}
+N 1440 440 1480 440 {lab=B}
+C {iopin.sym} -420 0 0 0 {name=p1 lab=A}
+C {iopin.sym} -420 40 0 0 {name=p2 lab=B}
+C {ipin.sym} -420 80 0 0 {name=p3 lab=VFB}
+C {ipin.sym} -420 120 0 0 {name=p4 lab=VWELL}
+C {iopin.sym} -420 160 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 110 2 1 {name=C1 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 110 2 1 {name=M1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 110 2 1 {name=C2 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 490 110 2 1 {name=M2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 110 2 1 {name=C3 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 830 110 2 1 {name=M3 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 110 2 1 {name=C4 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1170 110 2 1 {name=M4 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 330 0 0 {name=C5 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 330 0 0 {name=M5 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 330 0 0 {name=C6 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 490 330 0 0 {name=M6 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 330 0 0 {name=C7 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 830 330 0 0 {name=M7 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 330 0 0 {name=C8 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1170 330 0 0 {name=M8 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 550 2 1 {name=C9 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 550 2 1 {name=M9 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 550 2 1 {name=C10 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 490 550 2 1 {name=M10 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 550 2 1 {name=C11 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 830 550 2 1 {name=M11 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 550 2 1 {name=C12 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1170 550 2 1 {name=M12 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 770 0 0 {name=C13 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 770 0 0 {name=M13 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 770 0 0 {name=C14 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 490 770 0 0 {name=M14 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 770 0 0 {name=C15 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 830 770 0 0 {name=M15 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 770 0 0 {name=C16 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1170 770 0 0 {name=M16 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -160 470 0 0 {name=CPA model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1440 470 0 0 {name=CPB model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 130 110 0 0 {name=l1 lab=VFB}
+C {lab_pin.sym} 210 110 0 1 {name=l2 lab=VWELL}
+C {lab_pin.sym} 470 110 0 0 {name=l3 lab=VFB}
+C {lab_pin.sym} 550 110 0 1 {name=l4 lab=VWELL}
+C {lab_pin.sym} 810 110 0 0 {name=l5 lab=VFB}
+C {lab_pin.sym} 890 110 0 1 {name=l6 lab=VWELL}
+C {lab_pin.sym} 1150 110 0 0 {name=l7 lab=VFB}
+C {lab_pin.sym} 1230 110 0 1 {name=l8 lab=VWELL}
+C {lab_pin.sym} 130 330 0 0 {name=l9 lab=VFB}
+C {lab_pin.sym} 210 330 0 1 {name=l10 lab=VWELL}
+C {lab_pin.sym} 470 330 0 0 {name=l11 lab=VFB}
+C {lab_pin.sym} 550 330 0 1 {name=l12 lab=VWELL}
+C {lab_pin.sym} 810 330 0 0 {name=l13 lab=VFB}
+C {lab_pin.sym} 890 330 0 1 {name=l14 lab=VWELL}
+C {lab_pin.sym} 1150 330 0 0 {name=l15 lab=VFB}
+C {lab_pin.sym} 1230 330 0 1 {name=l16 lab=VWELL}
+C {lab_pin.sym} 130 550 0 0 {name=l17 lab=VFB}
+C {lab_pin.sym} 210 550 0 1 {name=l18 lab=VWELL}
+C {lab_pin.sym} 470 550 0 0 {name=l19 lab=VFB}
+C {lab_pin.sym} 550 550 0 1 {name=l20 lab=VWELL}
+C {lab_pin.sym} 810 550 0 0 {name=l21 lab=VFB}
+C {lab_pin.sym} 890 550 0 1 {name=l22 lab=VWELL}
+C {lab_pin.sym} 1150 550 0 0 {name=l23 lab=VFB}
+C {lab_pin.sym} 1230 550 0 1 {name=l24 lab=VWELL}
+C {lab_pin.sym} 130 770 0 0 {name=l25 lab=VFB}
+C {lab_pin.sym} 210 770 0 1 {name=l26 lab=VWELL}
+C {lab_pin.sym} 470 770 0 0 {name=l27 lab=VFB}
+C {lab_pin.sym} 550 770 0 1 {name=l28 lab=VWELL}
+C {lab_pin.sym} 810 770 0 0 {name=l29 lab=VFB}
+C {lab_pin.sym} 890 770 0 1 {name=l30 lab=VWELL}
+C {lab_pin.sym} 1150 770 0 0 {name=l31 lab=VFB}
+C {lab_pin.sym} 1230 770 0 1 {name=l32 lab=VWELL}
+C {lab_pin.sym} -200 440 0 0 {name=l33 lab=A}
+C {lab_pin.sym} 1480 440 0 1 {name=l34 lab=B}
+C {lab_pin.sym} -160 500 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 1440 500 0 0 {name=l36 lab=VSS}
+T {wire} -145 490 0 0 0.2 0.2 {}
+T {wire} 1455 490 0 0 0.2 0.2 {}
+T {copy of C_F} 20 -50 0 0 0.2 0.2 {}
+T {copy of M_F} 170 -50 0 0 0.2 0.2 {}
+T {pzc: pole-zero cancellation, 16 units of C_F and M_F in parallel} -420 -140 0 0 0.4 0.4 {}

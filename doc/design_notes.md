@@ -371,9 +371,9 @@ corners.
 injection of 1100 at 10 fC read 3.6 % low at tt and up to 12.7 % low over 10 mismatch samples
 (testmode bench, first-landing schematic), because the reconnected top plate carried the difference
 between the replica VPARK and IN. A replica cannot hold that difference under the 1 mV that 1 % at
-10 fC needs. With eight units and the top plates on IN for the whole pattern, the testmode bench
-gives a worst error of TT_ERR % at tt, SLOW_ERR % at slow and FAST_ERR % at fast, and MM_ERR % at
-worst over 10 samples at tt (schematic runs).
+10 fC needs. With eight units and the top plates on IN for the whole pattern, the testmode bench,
+then driving PARK and INJ0 to INJ7 from PWL sources, gave a worst error of 0.50 % (at slow) over
+the three corners and 0.36 % over 10 samples at tt (CI run of commit abb511e, CSA extracted).
 
 **Forcing park with one gate in front of the units broke the power-up transient.** The first
 inject drove the PARK inputs of all eight units from a NOR of PARK and POR and an inverter. The
@@ -408,6 +408,43 @@ corner's C_INJ, read from a copy of the unit capacitor ramped by 50 mV. In a mis
 copy drew its own mismatch, which the comparison would have counted against the units. The copy
 now has mm_ok=0, so it holds the corner's value (99.96 fF at tt, 109.80 fF at slow, 90.11 fF at
 fast) in every sample, and only the units' own draws count as error.
+
+## Test mode with the sequencer
+
+The testmode bench plays each pattern through the real sequencer: rtl/tm_sequencer.sv compiled by
+Icarus and run inside ngspice by d_cosim, with the tester pins TM_RST_N, TM_SDI, TM_LOAD and
+TM_FIRE through 200 Ohm and 0.5 ns edges, and PARK and INJ0 to INJ7 through bridges of 0.5 ns
+edges into the testbed's 200 Ohm (pudex/testmode.py, benches/testmode.sp).
+
+**Icarus runs once per ngspice process.** A second transient after `reset` printed "This VVP
+simulation has already run and can not be reused" and the sequencer stayed still, and an `op` or
+`ac` ahead of the transient did the same. Each playback, each detector pulse and the C_INJ reading
+are now ngspice runs of their own. Every run of a sample has the same netlist and seed, and the
+operating points of a sample's runs agree to the last printed digit (0.280456 V at SLOW_OUT in
+all three runs compared of tt sample 1, 0.26155 V in sample 2).
+
+**Every clock edge counted twice.** The first pattern 11000000 played as 10000000 with a short
+lead-in. An adc_bridge with two thresholds passes a rising clock through the unknown state, and
+Verilog counts 0 to x and x to 1 as two rising edges, so each shift and count took two steps.
+The bridges now have one threshold at half the supply.
+
+**The operating point had the top plates on IN.** d_cosim holds every output at 0 until Icarus
+first runs, which is after the operating point, so PARK read 0 V there, Newton missed the
+nodesets and the run fell back to source stepping. The bench takes park inverted from a small
+wrapper (benches/testmode_pins.sv) and inverts it back in its bridge, so the operating point has
+PARK high, as the reset state and POR give on the chip.
+
+**A playback took 62 s where a detector pulse took 11.** Two causes. ngspice drops trtol from 7
+to 1 when a circuit holds XSPICE devices, and a 10 MHz analog clock with 0.5 ns edges cut every
+step to about 60 ps. The bench sets `xtrtol=7`, as every other bench runs, and the clock is a
+digital oscillator, since the sequencer is the only load of TM_CLK. A run now takes 8 s, and a
+corner with its 9 runs 76 s at tt.
+
+**ngspice rejects steps after the sequencer has run ahead.** Around the second injection Icarus
+prints "time reversal" when ngspice goes back by a few nanoseconds after a rejected step. The
+sequencer keeps its own time, and its inputs are still from 1.4 us on, so the messages are
+allowed and every other error fails the run. Each injection edge must still lie within 2 ns of
+its clock edge plus the bridge delay, which the bench checks in every record.
 
 ## Layout of the charge amplifier
 
