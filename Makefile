@@ -55,6 +55,19 @@ doc/schematics/%.png: xschem/%.sch doc/schematics/draw.py
 	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r doc/schematics/draw.py -rd sch=$< -rd png=$@ \
 	  -rd rc=$(XSCHEMRC) -rd work=build/schematics
 
+# The datasheet's table and curves from a sign-off run's spec folder (make datasheet
+# SPEC=clone/build/signoff/pudex/spec RUN="the CI run of commit abc1234"), drawn by pudex/plots.py
+# and written by pudex/datasheet.py
+SPEC ?= build/signoff/pudex/spec
+RUN ?= $(error name the run that made SPEC, e.g. RUN="the CI run of commit abc1234")
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m pudex.datasheet $(SPEC) --run "$(RUN)"
+	$(PYTHON) -m pudex.plots pulses doc/datasheet/pulses.png --folder $(SPEC)/linearity/tt --title "tt, $(RUN)"
+	$(PYTHON) -m pudex.plots linearity doc/datasheet/linearity.png --folder $(SPEC)/linearity/tt --title "tt, $(RUN)"
+	$(PYTHON) -m pudex.plots noise doc/datasheet/noise.png --folder $(SPEC)/noise/tt --title "tt, $(RUN)"
+	$(PYTHON) -m pudex.plots testmode doc/datasheet/testmode.png --folder $(SPEC)/testmode/tt --title "tt, $(RUN)"
+
 # Magic's extraction of the CSA (through signoff extract, which also matches it to the schematic),
 # then each device's parallel fingers merged into one: the channel benches simulate this netlist
 extract: build/extracted/csa_merged.spice
@@ -92,6 +105,13 @@ CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,tt_wcs,tt_bcs,ss_bcs,ff_wcs
 CROSSING_BENCHES := loop_csa loop_boost_n loop_boost_p loop_diff loop_shaper1 loop_shaper2 loop_fast pulse fast startup testmode
 crossings: deps netlist extract
 	signoff sim studies/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/studies/crossings
+
+# The model's long records (linearity 1 to 100 fC, ENC against detector capacitance, PSR from
+# 10 kHz to 10 MHz, pile-up) from the parameters of a model bench run at tt, slow and fast
+.PHONY: model-records
+model-records: deps netlist extract
+	signoff sim signoff/pudex.toml model --corner tt,slow,fast -j $(JOBS) --out build/studies/model
+	$(PYTHON) -m pudex.model records doc/records tt=build/studies/model slow=build/studies/model fast=build/studies/model
 
 # 700 fC, then 40 fC at 100 us and 1 ms
 overload: deps netlist extract

@@ -16,15 +16,16 @@ xtb vdd in slow_out fast_out vinjh vinjl park inj0 inj1 inj2 inj3 inj4 inj5 inj6
 optran 1 0 1 50n 300u 20u
 set wr_singlescale
 set wr_vecnames
-save slow_out v.xdetector.vcurrent#branch xtb.xdut.por
+save slow_out fast_out v.xdetector.vcurrent#branch xtb.xdut.por
 foreach charge 10f 20f 30f 40f 50f 60f 70f
   alterparam qdet = $charge
   reset
   tran 0.5n 4u 0 5n
   let slow = v(slow_out)
+  let fast = v(fast_out)
   let idet = i(v.xdetector.vcurrent)
   let por = v(xtb.xdut.por)
-  wrdata linearity_{$charge}.txt slow idet por
+  wrdata linearity_{$charge}.txt slow fast idet por
 end
 .endc
 

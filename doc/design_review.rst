@@ -186,9 +186,11 @@ pattern carries no park error at all.
    * - V1
      - A pattern fired again at once piles its charge onto C_F.
      - serious
-     - The sequencer holds TM_BUSY through a cool-down. With R_F now 234 MOhm at the slow corner,
-       five tau_F is about 580 us, more than the planned 1024 cycles.
-     - the sequencer's bench (not built yet)
+     - The sequencer holds TM_BUSY through a cool-down of 8192 cycles (819 us at 10 MHz). With R_F
+       now 234 MOhm at the slow corner, five tau_F is about 580 us, more than the planned 1024
+       cycles. TM_FIRE and TM_LOAD are ignored while TM_BUSY is high.
+     - ``logic`` bench (cool-down at the real parameters, TM_FIRE and TM_LOAD while busy), ``make
+       testmode-records`` (1100 at 40 fC fired twice)
    * - V2
      - Long bias filters break the start-up rows.
      - serious
@@ -202,8 +204,10 @@ pattern carries no park error at all.
    * - V4
      - A reset must raise park, not drop it.
      - minor
-     - Inside each unit the bottom plate moves through a slower inverter chain than the top plate.
-     - the sequencer's bench (not built yet)
+     - Inside each unit the bottom plate moves through a slower inverter chain than the top plate,
+       and the sequencer's asynchronous reset raises park and clears inj together.
+     - ``logic`` bench (reset in the middle of a pattern), the reset test in Icarus (row
+       ``logic_reset``)
    * - V5
      - The VIN_REF replica's mismatch uses the whole undershoot budget.
      - minor

@@ -297,8 +297,15 @@ def test_no_folder_is_an_error(monkeypatch):
 
 def test_plot_of_an_empty_folder_fails(tmp_path, capsys):
     from pudex import plots
-    assert plots.main([str(tmp_path), str(tmp_path / "out.png"), "--title", "none"]) == 1
+    assert plots.main(["pulses", str(tmp_path / "out.png"), "--folder", str(tmp_path), "--title", "none"]) == 1
     assert not (tmp_path / "out.png").exists()
+
+
+def test_plot_of_a_missing_model_record_fails(tmp_path, capsys):
+    from pudex import plots
+    assert plots.main(["enc", str(tmp_path / "out.png"), "--record", str(tmp_path / "none.csv"),
+                       "--title", "none"]) == 1
+    assert "missing model record" in capsys.readouterr().err
 
 
 SUMMARY = """onoise_total = 5.0e-04

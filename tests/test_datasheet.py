@@ -1,0 +1,85 @@
+import pytest
+
+from pudex import datasheet
+from pudex.measure import MeasureError
+
+CONFIG = """
+[[spec]]
+name = "gain"
+figure = "channel.gain"
+min = 4
+max = 6
+unit = "mV/fC"
+about = "Gain"
+
+[[spec]]
+name = "offset"
+figure = "pulse.offset"
+max = 2
+unit = "mV"
+about = "Offset, mismatch samples"
+samples = 3
+
+[[spec]]
+name = "power"
+figure = "power.mw"
+max = 3
+about = "Power"
+corners = ["tt"]
+"""
+
+VALUES = """row,where,value,unit,netlist
+gain,tt,5.0,mV/fC,extracted
+gain,slow,4.5,mV/fC,extracted
+gain,fast,5.5,mV/fC,extracted
+offset,tt sample 1,1.5,mV,schematic
+offset,tt sample 2,-0.5,mV,schematic
+offset,tt sample 3,0.25,mV,schematic
+"""
+
+
+@pytest.fixture
+def files(tmp_path):
+    (tmp_path / "config.toml").write_text(CONFIG)
+    (tmp_path / "values.csv").write_text(VALUES)
+    return tmp_path
+
+
+def row_of(text, about):
+    return next(line for line in text.splitlines() if line.startswith(f"| {about} |"))
+
+
+def test_min_typ_max_over_the_corners(files):
+    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run 1")
+    assert row_of(text, "Gain") == "| Gain | tt, slow, fast | 4.50 | 5.00 | 5.50 | at least 4, at most 6 | mV/fC | extracted CSA |"
+    assert text.endswith("Figures from run 1.")
+
+
+def test_samples_have_no_typical_and_any_order_gives_the_extremes(files):
+    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run")
+    assert row_of(text, "Offset, mismatch samples") == (
+        "| Offset, mismatch samples | 3 mismatch samples at tt | -0.500 |  | 1.50 | at most 2 | mV | schematic |")
+    reordered = VALUES.replace("tt sample 1,1.5", "tt sample 1,-0.5").replace("tt sample 2,-0.5", "tt sample 2,1.5")
+    (files / "values.csv").write_text(reordered)
+    again = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run")
+    assert row_of(again, "Offset, mismatch samples") == row_of(text, "Offset, mismatch samples")
+
+
+def test_a_row_without_values_says_so(files):
+    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run")
+    assert row_of(text, "Power") == "| Power | not measured | | | | at most 3 |  | |"
+
+
+def test_garbled_or_missing_values_fail(files):
+    (files / "values.csv").write_text(VALUES.replace("5.0,mV/fC", "five,mV/fC"))
+    with pytest.raises(MeasureError, match="unreadable"):
+        datasheet.read_values(files / "values.csv")
+    with pytest.raises(MeasureError, match="missing"):
+        datasheet.read_values(files / "absent.csv")
+
+
+def test_the_block_goes_between_its_markers():
+    text = f"head\n{datasheet.BEGIN}\nold\n{datasheet.END}\ntail\n"
+    assert datasheet.replace_block(text, "new") == f"head\n{datasheet.BEGIN}\nnew\n{datasheet.END}\ntail\n"
+    with pytest.raises(MeasureError, match="markers"):
+        datasheet.replace_block("no markers", "new")

@@ -142,6 +142,7 @@ Other targets:
 | `make noise-devices CORNER=fast` | the slow-path ENC by device at one corner |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.md`) |
 | `make overload` | 700 fC followed by 40 fC pulses at 100 us and 1 ms |
+| `make model-records` | the model's linearity, ENC against detector capacitance, PSR and pile-up records at tt, slow and fast (`doc/records/`) |
 
 ## Layout of the repository
 

@@ -446,6 +446,11 @@ sequencer keeps its own time, and its inputs are still from 1.4 us on, so the me
 allowed and every other error fails the run. Each injection edge must still lie within 2 ns of
 its clock edge plus the bridge delay, which the bench checks in every record.
 
+**The tail was a cycle short.** The first sequencer loaded its tail counter with TAIL_CYCLES - 1,
+so PARK rose 4.9 us after the last pattern cycle, not the 5 us of the plan. The logic bench's
+reference model counts the tail from the phase table of the architecture and found 46 failed
+checks. The counter now loads TAIL_CYCLES, and PARK rises 90 cycles after the fire edge.
+
 ## Layout of the charge amplifier
 
 The CSA is drawn by layout/csa.tcl from the kit's Magic generators. Every device sits in a guard
