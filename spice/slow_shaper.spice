@@ -4,9 +4,10 @@
 * (w = 1u in the bt2 reference divider, 258.5 Ohm/um * l + 39 Ohm).
 * Capacitors are square cap_cmim, C = 1.5 fF/um2 * area + 40 aF/um * perimeter.
 
-* tau_n = 243.7 ns. The ideal shaper would peak at 1.494 tau_n, and the
+* tau_n = 243.2 ns. The ideal shaper would peak at 1.494 tau_n, and the
 * amplifiers and the output filter add about 31 ns, so the typical peaking
-* time from 1% of the peak is 395 ns.
+* time from 1% of the peak is 394 ns. That puts the two worst crossings of
+* supply, temperature and passive corners equally far outside 320 to 480 ns.
 
 * Gain is spread as 3.0 mV/fC at DIFF, G1 = 3.2 and G2 = 1.76 (5.0 mV/fC at
 * SLOW_OUT, where 0.311 G1 G2 = 1.75 is 5% above the ideal shaper to make up
@@ -19,8 +20,8 @@
 .subckt diff_network PZ DIFF VSS
 * C_0 = N C_F (2 mV/fC) / (3.0 mV/fC) = 5.333 pF
 XC0 DIFF PZ cap_cmim w=59.58e-6 l=59.58e-6 m=1
-* R_0 = tau_n / (A0 C_0) = 30.9 kOhm
-XR0 DIFF PZ VSS rppd w=2e-6 l=239.16e-6 b=0 m=1
+* R_0 = tau_n / (A0 C_0) = 30.84 kOhm
+XR0 DIFF PZ VSS rppd w=2e-6 l=238.67e-6 b=0 m=1
 XCW1 PZ VSS cparasitic C=30f
 XCW2 DIFF VSS cparasitic C=30f
 .ends diff_network
@@ -29,11 +30,11 @@ XCW2 DIFF VSS cparasitic C=30f
 * R = 12.5 kOhm, not 100 kOhm, because R6 at 100 kOhm alone adds about
 * 300 e- rms of ENC. The capacitors grow by the same factor.
 .subckt bt1_network IN VG OUT VSS
-* R6 = (R1 + R2) / G1 = 7.812 kOhm
-XR6 IN VG VSS rppd w=2e-6 l=60.19e-6 b=0 m=1
-* R1 = R2 = R = 12.5 kOhm
-XR1 OUT MID VSS rppd w=2e-6 l=96.46e-6 b=0 m=1
-XR2 MID VG VSS rppd w=2e-6 l=96.46e-6 b=0 m=1
+* R6 = (R1 + R2) / G1 = 7.796 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=60.07e-6 b=0 m=1
+* R1 = R2 = R = 12.47 kOhm
+XR1 OUT MID VSS rppd w=2e-6 l=96.26e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=96.26e-6 b=0 m=1
 * C3 = tau_n / (A1 R) = 13.76 pF, two units, returned to VSS
 XC3A MID VSS cap_cmim w=67.67e-6 l=67.67e-6 m=1
 XC3B MID VSS cap_cmim w=67.67e-6 l=67.67e-6 m=1
@@ -47,11 +48,11 @@ XCW3 MID VSS cparasitic C=20f
 
 * second bridged-T, A2 = 1.2036832, W2 = 1.2994843, G2 = 1.76
 .subckt bt2_network IN VG OUT VSS
-* R6 = (R1 + R2) / G2 = 28.41 kOhm
-XR6 IN VG VSS rppd w=2e-6 l=219.57e-6 b=0 m=1
-* R1 = R2 = R = 25 kOhm
-XR1 OUT MID VSS rppd w=2e-6 l=193.19e-6 b=0 m=1
-XR2 MID VG VSS rppd w=2e-6 l=193.19e-6 b=0 m=1
+* R6 = (R1 + R2) / G2 = 28.35 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=219.12e-6 b=0 m=1
+* R1 = R2 = R = 24.95 kOhm
+XR1 OUT MID VSS rppd w=2e-6 l=192.80e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=192.80e-6 b=0 m=1
 * C3 = tau_n / (A2 R) = 8.098 pF, returned to VSS
 XC3 MID VSS cap_cmim w=73.42e-6 l=73.42e-6 m=1
 * C2 = C3 / (1 + (W2/A2)^2) = 3.739 pF
