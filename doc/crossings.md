@@ -38,6 +38,32 @@ spread the time constants by 1.52 times while the window is 1.50 wide, so no cen
 untrimmed shaper meets all of them; the case is listed in the pending list. The fast path stays
 within 22 to 40 ns everywhere (tau 23 ns since commit e45673b).
 
+Three centrings of the slow shaper were tried. The third scales every shaper resistor by 0.998
+(tau_n 243.2 ns, commit 48b4e59), which puts the worst crossing above the window and the worst below
+it equally far out. The pulse bench alone at the crossings and the sign-off corners
+(`signoff sim studies/crossings.toml pulse --samples 0`) gave:
+
+| Corner | Peaking time (ns), commit 48b4e59 |
+|---|---|
+| ss_low_hot | **483.0** |
+| ff_low_hot | 323.2 |
+| ff_high_cold | **317.0** |
+| tt_wcs | 476.7 |
+| tt_bcs | **319.3** |
+| ss_bcs | **317.9** |
+| ff_wcs | **481.7** |
+| slow | 474.7 |
+| fast | 322.8 |
+
+| Centring | Commit | Typical peaking time (ns) | Worst excursion (ns) |
+|---|---|---|---|
+| 1 | bb76c86 | 395.8 | 6.7 |
+| 2 | 5512109 | 394.9 | 3.9 |
+| 3 | 48b4e59 | 394.2 | 3.0 |
+
+Three nanoseconds is the least that any centring can leave, because the two worst crossings lie
+1.524 times apart against the window's 1.500.
+
 ## Loops
 
 | Corner | pm_csa | pm_boost_n | pm_boost_p | pm_diff | pm_shaper1 | pm_shaper2 | pm_fast |
