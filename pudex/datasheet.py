@@ -12,6 +12,20 @@ from pudex.measure import MeasureError
 
 BEGIN = "<!-- electrical table: written by pudex/datasheet.py, do not edit -->"
 END = "<!-- end of electrical table -->"
+MODEL_BEGIN = "<!-- model table: written by pudex/datasheet.py, do not edit -->"
+MODEL_END = "<!-- end of model table -->"
+MODEL_FIGURES = (
+    ("transistor_peak_mv", "Slow-path peak at 40 fC, transistors", "mV"),
+    ("model_peak_mv", "Slow-path peak at 40 fC, model", "mV"),
+    ("peak_error_pct", "Model against transistors", "%"),
+    ("model_gain_mv_per_fc", "Slow-path gain", "mV/fC"),
+    ("model_tpeak_ns", "Slow-path peaking time from 1% of peak", "ns"),
+    ("model_undershoot_pct", "Undershoot after 40 fC", "% of peak"),
+    ("model_enc_e", "ENC, 2 pF detector", "e- rms"),
+    ("model_inl_pct", "Integral nonlinearity, 10 to 70 fC (understated, see the records)", "%FS"),
+    ("model_psr_fc", "10 mV supply sine, 100 kHz to 5 MHz, referred to the input", "fC"),
+    ("model_fast_tpeak_ns", "Fast-path peaking time", "ns"),
+)
 CORNERS = ("tt", "slow", "fast")
 
 
@@ -99,12 +113,31 @@ def table(config, values, run):
     return "\n".join(lines)
 
 
-def replace_block(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise MeasureError("the datasheet needs one pair of electrical-table markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{block}\n{END}{tail}"
+def model_table(spec, run):
+    """The model bench's own figures at each corner, read from its command log."""
+    figures = {}
+    for corner in CORNERS:
+        log = Path(spec) / "model" / corner / "command.log"
+        if not log.is_file():
+            raise MeasureError(f"missing {log}")
+        figures[corner] = read_figures(log)
+    lines = ["| Figure | tt | slow | fast | Unit |", "|---|---|---|---|---|"]
+    for name, about, unit in MODEL_FIGURES:
+        values = [figures[corner].get(name) for corner in CORNERS]
+        if None in values:
+            raise MeasureError(f"the model bench printed no {name} at every corner")
+        lines.append(f"| {about} | " + " | ".join(number(value) for value in values) + f" | {unit} |")
+    lines.append("")
+    lines.append(f"Figures from the model bench in {run}; the transistor peak is its run of the whole channel.")
+    return "\n".join(lines)
+
+
+def replace_block(text, block, begin=BEGIN, end=END):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise MeasureError(f"the datasheet needs one pair of markers {begin}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{block}\n{end}{tail}"
 
 
 def main(argv=None):
@@ -117,7 +150,9 @@ def main(argv=None):
     try:
         block = table(args.config, read_values(Path(args.spec) / "values.csv"), args.run)
         path = Path(args.datasheet)
-        path.write_text(replace_block(path.read_text(), block))
+        text = replace_block(path.read_text(), block)
+        text = replace_block(text, model_table(args.spec, args.run), MODEL_BEGIN, MODEL_END)
+        path.write_text(text)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

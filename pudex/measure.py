@@ -12,6 +12,13 @@ class MeasureError(Exception):
     pass
 
 
+def print_figures(figures):
+    """Figures as the "name = number" lines that signoff reads; 0 for the exit status."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 # ngspice wrdata tables
 
 def read_table(path):

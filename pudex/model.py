@@ -428,9 +428,7 @@ def main(argv=None):
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(values)
 
 
 if __name__ == "__main__":

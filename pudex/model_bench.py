@@ -11,7 +11,7 @@ import numpy as np
 from scipy import optimize
 
 from pudex import measure, model, post
-from pudex.measure import MeasureError, column, read_table
+from pudex.measure import MeasureError, column, print_figures, read_table
 from pudex.model import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -678,9 +678,7 @@ def main():
     except (BenchError, ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from pudex import post
-from pudex.measure import MeasureError
+from pudex.measure import MeasureError, print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CHARGES_FC = (10, 40)
@@ -127,9 +127,7 @@ def main():
     except MeasureError as error:
         print(f"error: testmode: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

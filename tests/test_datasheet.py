@@ -83,3 +83,19 @@ def test_the_block_goes_between_its_markers():
     assert datasheet.replace_block(text, "new") == f"head\n{datasheet.BEGIN}\nnew\n{datasheet.END}\ntail\n"
     with pytest.raises(MeasureError, match="markers"):
         datasheet.replace_block("no markers", "new")
+
+
+def test_model_table_reads_every_corner(tmp_path):
+    for corner, peak in (("tt", 200.0), ("slow", 180.0), ("fast", 220.0)):
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        lines = [f"{name} = {peak if name.endswith('peak_mv') else 1.5}" for name, _, _ in datasheet.MODEL_FIGURES]
+        (folder / "command.log").write_text("block runs\n" + "\n".join(lines) + "\n")
+    text = datasheet.model_table(tmp_path, "run 2")
+    assert "| Slow-path peak at 40 fC, model | 200 | 180 | 220 | mV |" in text
+    (tmp_path / "model" / "fast" / "command.log").write_text("model_peak_mv = 220\n")
+    with pytest.raises(MeasureError, match="at every corner"):
+        datasheet.model_table(tmp_path, "run")
+    (tmp_path / "model" / "slow" / "command.log").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        datasheet.model_table(tmp_path, "run")

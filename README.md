@@ -4,53 +4,14 @@ PUDEX is a charge-readout channel IP for a 2 pF silicon detector in IHP SG13G2. 
 1.2 V supply (1.08 to 1.32 V, -20 to 85 C) that it shares with the pixel counters and serialisers
 of the imaging chip. A charge amplifier with a gain-boosted telescopic core turns the detector
 charge into a step. The slow path cancels the amplifier's decay, differentiates the step and shapes
-it into a fourth-order complex-pole semi-Gaussian pulse of 395 ns peaking time (5.0 mV/fC). The fast
+it into a fourth-order complex-pole semi-Gaussian pulse of 394 ns peaking time (5.0 mV/fC). The fast
 path shapes the same step into a CR-RC pulse of about 30 ns for timing. A test mode injects known
-charges through eight on-chip capacitors, one for each bit of an 8-bit pattern.
+charges through eight on-chip capacitors, one for each bit of an 8-bit pattern that a small
+SystemVerilog sequencer shifts in and plays.
 
-```
- VINJH VINJL INJ0..7 PARK
-   |     |     |      |
- +---------------------+
- |  inject, 8 units    |
- +---------------------+
-            | top plate, switched
- IN o-------+----------------------------------------------------+
- (2 pF)  |                                                        |
-      +-----+  CSA_OUT  +-----+   +------+   +-----+   +-----+
-      | csa |---+------>| pzc |-->| diff |-->| bt1 |-->| bt2 |-----o SLOW_OUT
-      +-----+   |       +-----+   +------+   +-----+   +-----+
-                |       +-------------+
-                +------>| fast_shaper |---------------------------o FAST_OUT
-                        +-------------+
-      +------+
-      | bias |--> bias currents, VIN_REF, VREF2, VPARK, VFB, VWELL, POR
-      +------+
-```
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V), shared with the counters and serialisers |
-| IN | input | detector, 2 pF, positive charge |
-| SLOW_OUT | output | semi-Gaussian pulse, 395 ns peaking, 5.0 mV/fC above its rest level |
-| FAST_OUT | output | CR-RC pulse, about 32 ns peaking |
-| VINJH, VINJL | input | test-mode levels; each injection carries C_INJ (VINJH - VINJL), C_INJ = 100 fF |
-| PARK | input | high: every injection top plate sits on the internal VPARK; low: all of them on IN |
-| INJ0 to INJ7 | input | one per injection unit; a rising edge steps that unit's bottom plate from VINJL to VINJH |
-
-In normal operation PARK is high and INJ0 to INJ7 are low. POR holds the top plates on VPARK
-from power-up whatever the pins do. A test pattern lowers PARK for a lead-in of at least 3 us,
-raises INJk in pattern cycle k for every set bit, and raises PARK again at the end before the
-INJ lines fall, so the bottom plates return while their top plates are parked.
-
-The test mode uses eight equal injection units, one for each bit of the 8-bit pattern, rather
-than one capacitor stepped up and down. Each injection of a pattern then has a capacitor of its
-own and no top plate moves between injections. A single capacitor would have to be reconnected
-to IN between pulses, and a replica park level cannot put it within the 1 mV of IN that a 1%
-error at 10 fC needs (the replica's own sigma is about 5 mV). The eight top plates add 0.8 pF to
-IN only while PARK is low.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the block diagram, pins, operating
+conditions, the electrical table over the corners, the main curves, the test-mode protocol and the
+schematics of the leaf cells.
 
 ## Results
 
@@ -110,7 +71,7 @@ for every open item. The planted faults (the
 shaper amplifier's Miller capacitor returned to VSS, caught by pm_diff, and the POR inverter's
 pMOS well tapped to VWELL in the layout, caught by LVS) are caught in their configurations.
 
-![Slow-path pulses for 10 to 70 fC at the typical corner](doc/slow_pulses_tt.png)
+![Slow and fast pulses for 10 to 70 fC at the typical corner](doc/datasheet/pulses.png)
 
 ![The drawn CSA, 242 by 255 um, drawn from build/layout/csa.gds by layout/csa_png.py](doc/csa_layout.png)
 
@@ -124,12 +85,15 @@ IHP SG13G2 kit under `PDK_ROOT` come with the machine image):
 | `make sim` | netlists the schematics, draws and extracts the CSA, and simulates the channel at the typical corner with a 40 fC detector pulse, printing its figures |
 | `make test` | the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. The sign-off
-took 26.5 minutes on two cores.
+`.ci/run` checks the tools, installs the Python packages of `requirements.txt` and calls `make
+test`.
 
-The project needs the sign-off command `signoff`, which is installed on the machine. Its last
-line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`, the list of what is not met or not built yet.
+The project needs these tools of the machine: ngspice with its XSPICE code models and the Icarus
+library for d_cosim, xschem, Magic, KLayout, Icarus Verilog (`iverilog`, `vvp`), Yosys, OpenROAD
+with OpenROAD-flow-scripts in `FLOW_HOME` (default `/opt/orfs/flow`), and the sign-off command
+`signoff`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is
+not met or not built yet.
 
 Other targets:
 
@@ -143,6 +107,10 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.md`) |
 | `make overload` | 700 fC followed by 40 fC pulses at 100 us and 1 ms |
 | `make model-records` | the model's linearity, ENC against detector capacitance, PSR and pile-up records at tt, slow and fast (`doc/records/`) |
+| `make logic` | the sequencer's testbench and reset test in Icarus |
+| `make flow` | the sequencer through the kit's OpenROAD flow in `build/flow`, with its slack and violations |
+| `make schematic-png` | the pictures of the leaf-cell schematics in `doc/schematics/` |
+| `make datasheet SPEC=... RUN=...` | the datasheet's electrical table and curves from a sign-off run |
 
 ## Layout of the repository
 
@@ -151,9 +119,11 @@ Other targets:
 | `xschem/` | leaf cells with their symbols: csa, csa_filter, bias, pzc, shaper_amp, fast_amp, inject_unit, inject |
 | `layout/` | the CSA's Magic Tcl layout and the script that draws its picture |
 | `spice/` | hand-written levels above them: slow_shaper, fast_shaper and the channel top pudex |
-| `benches/` | ngspice testbenches, one per bench of the sign-off configuration |
-| `pudex/` | Python measurements of pulse, loop, noise and start-up figures (`python3 -m pudex.post BENCH FOLDER`), the finger merge and the nodeset writer |
+| `rtl/` | the test-mode sequencer, synthesisable SystemVerilog |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and scripts |
+| `benches/` | ngspice testbenches, one per bench of the sign-off configuration, and the model's block decks in `benches/model/` |
+| `pudex/` | Python measurements of pulse, loop, noise and start-up figures (`python3 -m pudex.post BENCH FOLDER`), the test-mode, logic and flow benches, the channel model (`model.py`), the finger merge, the nodeset writer, and the datasheet's table and plots |
 | `studies/` | configurations run outside CI: crossings, overload, noise by device, nodesets |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
-| `doc/` | design review, design notes |
-| `tests/` | tests of the Python code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, crossing records, the model's records (`doc/records/`) |
+| `tests/` | tests of the Python code, the sequencer's testbenches (`tests/logic/`), test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
