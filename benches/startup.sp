@@ -5,6 +5,7 @@
 
 * supply ramp, 10 us unless a run sets it
 .param ramp=10u
+.csparam tstop={ramp+1.19m}
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5
 
@@ -47,8 +48,10 @@ save vib_csa#branch vib_diff#branch vib_bt1#branch vib_bt2#branch vib_fast#branc
 + por vpark xinject.xunit0.top xinject.xunit1.top xinject.xunit2.top xinject.xunit3.top
 + xinject.xunit4.top xinject.xunit5.top xinject.xunit6.top xinject.xunit7.top
 * Steps of 0.2 us, and of 0.1 us on the merged CSA netlist, stop with "timestep too small" on
-* VDD where POR releases at the slow corner.
-tran 20n 2m 0 0.05u uic
+* VDD where POR releases at the slow corner. The run ends 1.19 ms after the ramp: from 1.2 ms to
+* 2 ms after a 10 us ramp the CSA nodes moved by 1.4 mV at most and no settling time by more than
+* 0.4 us (CI run of 385b973).
+tran 20n $&tstop 0 0.05u uic
 let ib_csa = i(vib_csa)
 let ib_diff = i(vib_diff)
 let ib_bt1 = i(vib_bt1)

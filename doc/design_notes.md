@@ -233,6 +233,14 @@ because the short current pulse was integrated coarsely. The copy is now ramped 
 100 ns during the first transient, so its current is steady, and it reads 99.96 fF at tt, the same
 as the AC value.
 
+**The sign-off ran 30.2 minutes.** With the model, logic and flow benches added, `.ci/run` on a
+clean clone of commit 385b973 took 1812 s on two cores, over the 30 minutes that CI aims at. The
+start-up bench took 4.4 minutes a corner for 2 ms at steps of 0.05 us. It now ends 1.19 ms after
+the supply ramp: from 1.2 to 2 ms the CSA nodes of that run moved by 1.4 mV at most and no settling
+time by more than 0.4 us, and a tt run gave 120.3 us where the 2 ms run gave 120.6 us. The model
+fault moved from the pulse bench to the channel bench, which sees it at every corner in a fifth of
+the time.
+
 ## Slow shaper
 
 **The planned bt2 reference cannot hold SLOW_OUT above ground.** bt1 rests at VIN_REF, so with
@@ -451,6 +459,29 @@ so PARK rose 4.9 us after the last pattern cycle, not the 5 us of the plan. The 
 reference model counts the tail from the phase table of the architecture and found 46 failed
 checks. The counter now loads TAIL_CYCLES, and PARK rises 90 cycles after the fire edge.
 
+## Model
+
+The model (pudex/model.py) takes its parameters from block simulations that the model bench runs at
+each corner, and builds the slow pulse by inverse FFT of the channel's transfer, stage by stage,
+with each stage's fitted cubic applied to its output (doc/records/README.md lists how each
+parameter is found).
+
+**Every block analysis at the slow corner fell back to the power-up transient.** The nodesets of
+the channel bench do not cover the model's own decks, so each `.ac` and `.noise` there took a
+minute. The bench now solves one operating point first and gives its node voltages to every later
+analysis as nodesets, and a corner takes about 40 s.
+
+**Samples of the detector current lost charge.** A 1.8 ns trapezoid sampled at the model's 0.5 ns
+steps carried a sixth too little or too much charge, depending on where the samples fell. The
+model averages the current over each step, so every step carries its exact share.
+
+**The model's nonlinearity is ten times too small.** Its INL over 10 to 70 fC is 0.01 to 0.04 %FS
+against 0.27 to 0.30 %FS from the linearity bench. In the transistor runs the differentiator's
+peak compresses by 9 % from 10 to 100 fC, which the cubic fitted to its slow current-ramp
+transfer does not show. Slewing of the differentiator amplifier would explain it, but that was
+not measured. The row stays in the pending list, and the linearity record says it is not the
+channel's.
+
 ## Layout of the charge amplifier
 
 The CSA is drawn by layout/csa.tcl from the kit's Magic generators. Every device sits in a guard
@@ -493,3 +524,19 @@ caught by LVS.
 VWELL on no device, so layout/csa.tcl stopped on its missing wire and signoff counted the broken
 build as no catch. The POR inverter's pMOS with its well on VWELL draws, and LVS reports one pMOS
 body moved from VDD to VWELL (`signoff extract signoff/pudex_csa.toml csa` on a patched copy).
+
+**A patch against a drawing breaks when the drawing does.** The Miller-capacitor fault was a patch
+of the label-grid shaper_amp.sch, and it no longer applied once the cell was redrawn with wires.
+It was remade on the wired schematic, where the capacitor's output end now takes a VSS label in
+place of its wire to OUT, which netlists as before (XCC RC VSS).
+
+**The second circuit fault moves a figure of the model.** bt2's C2 typed with a length of
+4.987 um instead of 49.87 um leaves a tenth of its 3.74 pF. The slow pulse then peaks at 366, 331
+and 401 mV at tt, slow and fast (channel bench, row function), and after 188, 233 and 153 ns
+(pulse bench, row peaking_time). The model follows the slip, giving 352 mV and 192 ns at tt (on
+patched copies, outside sign-off). The fault is aimed at the channel bench, which takes a fifth of
+the pulse bench's time.
+
+**The logic fault plays the pattern LSB first.** The logic bench reports 911 failed checks
+(row logic_bench).
+
