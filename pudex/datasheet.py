@@ -22,7 +22,7 @@ MODEL_FIGURES = (
     ("model_tpeak_ns", "Slow-path peaking time from 1% of peak", "ns"),
     ("model_undershoot_pct", "Undershoot after 40 fC", "% of peak"),
     ("model_enc_e", "ENC, 2 pF detector", "e- rms"),
-    ("model_inl_pct", "Integral nonlinearity, 10 to 70 fC (understated, see the records)", "%FS"),
+    ("model_inl_pct", "Integral nonlinearity, 10 to 70 fC", "%FS"),
     ("model_psr_fc", "10 mV supply sine, 100 kHz to 5 MHz, referred to the input", "fC"),
     ("model_fast_tpeak_ns", "Fast-path peaking time", "ns"),
 )

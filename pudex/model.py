@@ -47,7 +47,8 @@ RECORD_FIELDS = {
     "fast": ("c_d", "r_1", "c_f", "r_f", "c_g", "a0", "gbw"),
     "noise": ("s_i", "k_i", "s_v", "k_f"),
 }
-NONLINEAR_STAGES = ("csa", "diff", "bt1", "bt2")
+NONLINEAR_STAGES = ("csa",)
+DYNAMIC_STAGES = ("diff", "bt1", "bt2")
 NOISE_TABLES = ("pz", "diff", "bt1", "bt2")
 SUPPLY_NODES = ("csa", "diff", "bt1", "bt2", "slow")
 
@@ -92,6 +93,22 @@ def check_record(record):
     for stage in NONLINEAR_STAGES:
         _series(nonlinear.get(stage), f"nonlinearity.{stage}", 2)
         _number(swing.get(stage), f"swing.{stage}")
+    dynamic = record.get("dynamic")
+    if not isinstance(dynamic, dict):
+        raise ModelError("parameter record has no dynamic")
+    for stage in DYNAMIC_STAGES:
+        block = dynamic.get(stage)
+        if not isinstance(block, dict):
+            raise ModelError(f"parameter record has no dynamic.{stage}")
+        _number(block.get("start"), f"dynamic.{stage}.start", positive=False)
+        _number(block.get("step"), f"dynamic.{stage}.step")
+        _number(block.get("charge"), f"dynamic.{stage}.charge")
+        terms = block.get("terms")
+        if not isinstance(terms, list) or not terms:
+            raise ModelError(f"parameter dynamic.{stage}.terms is not a list of waveforms")
+        length = _series(terms[0], f"dynamic.{stage}.terms").size
+        for term in terms[1:]:
+            _series(term, f"dynamic.{stage}.terms", length)
     tables = record.get("noise_tables")
     if not isinstance(tables, dict):
         raise ModelError("parameter record has no noise_tables")
@@ -172,6 +189,11 @@ def bridged_t(s, block):
     return 1 / block["r_6"], y_feedback, y_self, s * block["c_g"]
 
 
+def bridged_t_stage(s, block):
+    """V_out / V_in of a bridged-T section around its amplifier."""
+    return inverting_stage(*bridged_t(s, block), amplifier(s, block["a0"], block["gbw"]))
+
+
 class Channel:
     """Transfer functions of the channel at one corner, from its parameter record."""
 
@@ -210,10 +232,10 @@ class Channel:
         return inverting_stage(*self._diff_network(s))
 
     def bt1(self, s):
-        return inverting_stage(*self._bridged_t(s, "bt1"))
+        return bridged_t_stage(s, self._block("bt1"))
 
     def bt2(self, s):
-        return inverting_stage(*self._bridged_t(s, "bt2"))
+        return bridged_t_stage(s, self._block("bt2"))
 
     def output_filter(self, s):
         block = self._block("filter")
@@ -326,17 +348,49 @@ def compress(signal, coefficients):
     return signal + c2 * signal ** 2 + c3 * signal ** 3
 
 
+def dynamic_response(block, charge, time, start=PULSE_START, period=None):
+    """A stage's output beyond its linear response, for one detector pulse at start.
+
+    block holds waveforms a_k(t) measured from the pulse start, and the output of the pulse is
+    sum of a_k (Q / Q_ref)^(k + 2). Outside the measured window the term is zero. With a period,
+    the pulse repeats and the waveform wraps around the record.
+    """
+    terms = np.array(block["terms"], float)
+    ratio = charge / block["charge"]
+    shape = sum(term * ratio ** (power + 2) for power, term in enumerate(terms))
+    delay = time - start - block["start"]
+    if period is not None:
+        delay = np.mod(delay, period)
+    # rounded so that a time on the measured grid does not fall just past its last sample
+    index = np.round(delay / block["step"], 6)
+    return np.interp(index, np.arange(shape.size), shape, left=0.0, right=0.0)
+
+
+def slow_stages(channel, signal, charge, start=PULSE_START, period=None):
+    """CSA_OUT and SLOW_OUT, from their rest levels, for the detector current signal.
+
+    The differentiator's block simulation is driven by the real CSA, so its measured large-signal
+    terms hold the CSA's own nonlinearity as well. The CSA's static cubic therefore shapes only the
+    CSA_OUT that is reported, and is not passed on.
+    """
+    record = channel.record
+    csa = respond(channel.csa, signal)
+    time = np.arange(csa.size) * STEP
+    signal = csa
+    for name, transfer in (("diff", channel.diff), ("bt1", channel.bt1), ("bt2", channel.bt2)):
+        signal = respond(transfer, signal) + dynamic_response(record["dynamic"][name], charge, time, start, period)
+    return compress(csa, record["nonlinearity"]["csa"]), respond(channel.output_filter, signal)
+
+
 def slow_pulse(channel, charge, nonlinear=True):
     """SLOW_OUT above its rest level for a detector charge, stage by stage."""
     time = time_grid()
     signal = detector_current(time, charge)
-    stages = (("csa", channel.csa), ("diff", channel.diff), ("bt1", channel.bt1), ("bt2", channel.bt2),
-              (None, channel.output_filter))
-    for name, transfer in stages:
-        signal = respond(transfer, signal)
-        if nonlinear and name:
-            signal = compress(signal, channel.record["nonlinearity"][name])
-    return time, signal
+    if not nonlinear:
+        for transfer in (channel.csa, channel.diff, channel.bt1, channel.bt2, channel.output_filter):
+            signal = respond(transfer, signal)
+        return time, signal
+    return time, slow_stages(channel, signal, charge)[1]
 
 
 def fast_pulse(channel, charge):

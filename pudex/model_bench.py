@@ -28,12 +28,17 @@ FEEDBACK_RESISTANCE_AT = 10.0
 CAPACITANCE_AT = 100e3
 INPUT_CAPACITANCE_AT = 300e3
 STEP_SETTLED = 100e-9
-STEP_CHARGES = (10e-15, 40e-15, 70e-15, 100e-15)
-STEP_STARTS = (1e-6, 3e-6, 5e-6, 7e-6)
 
-# output swing over which each stage's static transfer is fitted, V from rest
-STAGE_SWING = {"diff": 0.35, "bt1": 0.35, "bt2": 0.55}
-RAMP_SETTLED = 0.05
+# detector pulses of the transfer deck, each from its own operating point
+PULSE_CHARGES = (10e-15, 25e-15, 40e-15, 55e-15, 70e-15, 100e-15)
+PULSE_AT = 200e-9
+
+# large-signal terms of the shaper stages: window from the pulse start, powers of the charge fitted
+DYNAMIC_LEAD = 20e-9
+DYNAMIC_WINDOW = 1.0e-6
+DYNAMIC_POWERS = 4
+# 16 us of record for a stage's linear response, which has settled long before its end
+RESIDUAL_SAMPLES = 2 ** 15
 
 # band over which the noise at IN is fitted
 NOISE_FIT = (100.0, 10e6)
@@ -436,60 +441,104 @@ def shaper_figures(folder, values, pole_zero):
 
 # nonlinearity
 
-def normalised_cubic(inputs, outputs, offset=False):
+def normalised_cubic(inputs, outputs):
     """c2, c3 of y = g(u) = u + c2 u^2 + c3 u^3, with u the linear output b1 x, from a fit of
-    y = b1 x + b2 x^2 + b3 x^3, plus a constant b0 where offset is asked for."""
+    y = b1 x + b2 x^2 + b3 x^3."""
     inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
-    if inputs.size < 3 + offset:
+    if inputs.size < 3:
         raise BenchError("a static transfer needs three points or more")
-    columns = [inputs, inputs ** 2, inputs ** 3] + [np.ones_like(inputs)] * offset
-    (b1, b2, b3, *_), *_ = np.linalg.lstsq(np.stack(columns, axis=1), outputs, rcond=None)
+    columns = [inputs, inputs ** 2, inputs ** 3]
+    (b1, b2, b3), *_ = np.linalg.lstsq(np.stack(columns, axis=1), outputs, rcond=None)
     if b1 == 0:
         raise BenchError("static transfer has no slope")
     return [float(b2 / b1 ** 2), float(b3 / b1 ** 3)]
 
 
-def csa_steps(folder):
-    """CSA_OUT steps against charge, 100 ns after each detector pulse, less the level just before it."""
-    table, path = measure_table(folder / "steps.txt")
-    time = column(table, "time", path)
-    csa = column(table, "csa", path)
-    if np.max(column(table, "por", path)[time >= STEP_STARTS[0] - 0.5e-6]) > post.POR_RELEASED:
-        raise BenchError(f"{path}: POR still asserted at the first charge")
-    steps = []
-    for start in STEP_STARTS:
-        if start + STEP_SETTLED > time[-1]:
-            raise BenchError(f"{path}: record ends before the step at {start * 1e6:g} us settles")
-        before = np.interp(start - 20e-9, time, csa)
-        steps.append(np.interp(start + STEP_SETTLED, time, csa) - before)
-    return np.array(STEP_CHARGES), np.array(steps)
+def pulse_file(charge):
+    """Name that the transfer deck's foreach loop gives the record of one charge."""
+    return f"transfer_{charge * 1e15:g}f.txt"
 
 
-def stage_transfers(folder):
-    """Static transfer of each shaper stage from the slow ramp of the current drawn from PZ, and
-    the output swing that each fit covers."""
-    table, path = measure_table(folder / "stages.txt")
-    current = column(table, "ramp", path)
-    nodes = {name: column(table, name, path) for name in ("diff", "bt1", "bt2")}
-    rest = {name: values[0] for name, values in nodes.items()}
-    pairs = {"diff": (current, nodes["diff"] - rest["diff"]),
-             "bt1": (nodes["diff"] - rest["diff"], nodes["bt1"] - rest["bt1"]),
-             "bt2": (nodes["bt1"] - rest["bt1"], nodes["bt2"] - rest["bt2"])}
-    # Each stage lags its input by its own time constant, a fixed offset on a steady ramp that
-    # would read as curvature near the start, so the first 5 % of the ramp is left out and the
-    # fit takes a constant.
-    ramping = current >= RAMP_SETTLED * np.max(current)
-    coefficients, swings = {}, {}
-    for stage, (inputs, outputs) in pairs.items():
-        within = np.abs(outputs) <= STAGE_SWING[stage]
-        # the ramp runs one way, so the first point outside the swing ends the range
-        last = np.argmin(within) if not within.all() else within.size
-        chosen = ramping[:last]
-        if chosen.sum() < 10:
-            raise BenchError(f"{stage}: fewer than ten ramp points within its swing")
-        coefficients[stage] = normalised_cubic(inputs[:last][chosen], outputs[:last][chosen], offset=True)
-        swings[stage] = float(np.max(np.abs(outputs[:last][chosen])))
-    return coefficients, swings
+def transfer_pulses(folder):
+    """CSA_OUT, DIFF, BT1 and BT2 of each detector pulse of the transfer deck, from their levels before it."""
+    pulses = []
+    for charge in PULSE_CHARGES:
+        table, path = measure_table(folder / pulse_file(charge))
+        time = column(table, "time", path)
+        if np.max(column(table, "por", path)[time >= PULSE_AT - 0.1e-6]) > post.POR_RELEASED:
+            raise BenchError(f"{path}: POR still asserted at the pulse")
+        if time[0] > PULSE_AT - DYNAMIC_LEAD or time[-1] < PULSE_AT + DYNAMIC_WINDOW:
+            raise BenchError(f"{path}: record does not cover {DYNAMIC_LEAD * 1e9:g} ns before to "
+                             f"{DYNAMIC_WINDOW * 1e6:g} us after the pulse")
+        waves = {}
+        for name in ("csa", "diff", "bt1", "bt2"):
+            values = column(table, name, path)
+            waves[name] = (time - PULSE_AT, values - np.interp(PULSE_AT - DYNAMIC_LEAD, time, values))
+        pulses.append(waves)
+    return np.array(PULSE_CHARGES), pulses
+
+
+def csa_steps(pulses):
+    """CSA_OUT steps against charge, 100 ns after each detector pulse."""
+    return np.array([np.interp(STEP_SETTLED, *pulse["csa"]) for pulse in pulses])
+
+
+def dynamic_terms(charges, waveforms, reference, powers=DYNAMIC_POWERS):
+    """Waveforms a_2 .. a_powers of y(t) = sum of a_k(t) x^k with x = Q / reference, fitted at each
+    sample by least squares over the charges. The linear term a_1 is fitted and left out, since the
+    model gives its own linear response."""
+    try:
+        charges = np.asarray(charges, float)
+        waveforms = np.asarray(waveforms, float)
+    except ValueError:
+        raise BenchError("charges and waveforms must be numbers, one waveform of equal length per charge") from None
+    if charges.ndim != 1 or charges.size < powers + 1:
+        raise BenchError(f"large-signal terms up to power {powers} need {powers + 1} charges or more")
+    if waveforms.ndim != 2 or waveforms.shape[0] != charges.size:
+        raise BenchError("one waveform per charge is needed, each of equal length")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(waveforms))):
+        raise BenchError("charges and waveforms must be finite")
+    if np.any(charges <= 0) or np.unique(charges).size != charges.size:
+        raise BenchError("charges must be positive and distinct")
+    ratio = charges / reference
+    basis = np.stack([ratio ** power for power in range(1, powers + 1)], axis=1)
+    terms, *_ = np.linalg.lstsq(basis, waveforms, rcond=None)
+    return terms[1:]
+
+
+def window():
+    """Delays from the pulse start at which the large-signal terms are given."""
+    return np.arange(-DYNAMIC_LEAD, DYNAMIC_WINDOW + model.STEP / 2, model.STEP)
+
+
+def residual(before, after, transfer):
+    """after less the linear stage's response to before, both (delay, volts) from the pulse start,
+    on the window's grid. Outside the window before is taken as zero."""
+    delay = window()
+    time = delay[0] + np.arange(RESIDUAL_SAMPLES) * model.STEP
+    drive = np.interp(time, *before, left=0.0, right=0.0)
+    drive[time > delay[-1]] = 0.0
+    linear = model.respond(transfer, drive)[:delay.size]
+    return np.interp(delay, *after) - linear
+
+
+def stage_terms(charges, outputs):
+    """Large-signal terms of a stage from its output beyond the linear response at each charge, in
+    volts at the largest charge."""
+    reference = float(np.max(charges))
+    terms = dynamic_terms(charges, outputs, reference)
+    return {"start": -DYNAMIC_LEAD, "step": model.STEP, "charge": reference, "terms": terms.tolist()}
+
+
+def large_signal_terms(charges, pulses, stages):
+    """Each shaper stage's terms beyond the model's linear stage driven by the node before it, as
+    measured. DIFF's own drive is the detector, so its terms hold the CSA's as well."""
+    delay = window()
+    outputs = {"diff": [np.interp(delay, *pulse["diff"]) for pulse in pulses]}
+    for before, stage in (("diff", "bt1"), ("bt1", "bt2")):
+        transfer = lambda s, block=stages[stage]: model.bridged_t_stage(s, block)
+        outputs[stage] = [residual(pulse[before], pulse[stage], transfer) for pulse in pulses]
+    return {stage: stage_terms(charges, waves) for stage, waves in outputs.items()}
 
 
 # noise
@@ -626,15 +675,16 @@ def parameters(folder, elements):
     values = networks(elements, component_values(elements, folder))
     csa, pole_zero = csa_figures(folder)
     stages = shaper_figures(folder, values, pole_zero)
-    charges, steps = csa_steps(folder)
-    static, swings = stage_transfers(folder)
-    nonlinearity = {"csa": normalised_cubic(charges, steps)} | static
-    swing = {"csa": float(np.max(np.abs(steps)))} | swings
+    charges, pulses = transfer_pulses(folder)
+    steps = csa_steps(pulses)
+    nonlinearity = {"csa": normalised_cubic(charges, steps)}
+    swing = {"csa": float(np.max(np.abs(steps)))}
     noise, tables = refer_noise(folder, csa)
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "csa": csa, "pzc": pole_zero, **stages, "filter": values["filter"],
-        "nonlinearity": nonlinearity, "swing": swing, "noise": noise, "noise_tables": tables,
+        "nonlinearity": nonlinearity, "swing": swing, "dynamic": large_signal_terms(charges, pulses, stages),
+        "noise": noise, "noise_tables": tables,
         "supply": supply_injection(folder),
     }
 
@@ -657,10 +707,11 @@ def run(folder, header, netlist):
     blocks = prefer(channel_nodesets(), compose(flatten(DECKS / "blocks.sp"), header, netlist).splitlines())
     simulate("operating", "\n".join(operating_point_deck(blocks)) + "\n", folder, ["operating.ic"])
     simulate("blocks", "\n".join(own_nodesets(folder, blocks)) + "\n", folder,
-             ["noise.txt", "signal.txt", "current.txt", "supply.txt", "stages.txt"]
+             ["noise.txt", "signal.txt", "current.txt", "supply.txt"]
              + [f"loop_{stage}_{part}.txt" for stage in ("csa", "diff", "bt1", "bt2", "fast") for part in ("voltage", "current")])
     transfer = compose(flatten(DECKS / "transfer.sp"), header, netlist).splitlines()
-    simulate("transfer", "\n".join(own_nodesets(folder, transfer)) + "\n", folder, ["steps.txt"])
+    simulate("transfer", "\n".join(own_nodesets(folder, transfer)) + "\n", folder,
+             [pulse_file(charge) for charge in PULSE_CHARGES])
     simulate("pulse", compose(flatten(DECKS / "pulse.sp"), header, netlist), folder, ["pulse.txt"])
 
     record = parameters(folder, elements)

@@ -77,15 +77,8 @@ def periodic_peak(channel, period):
     samples = int(round(period / model.STEP))
     time = np.arange(samples) * model.STEP
     signal = model.detector_current(time, PILE_UP_CHARGE, start=model.STEP)
-    csa_low = None
-    for name, transfer in (("csa", channel.csa), ("diff", channel.diff), ("bt1", channel.bt1),
-                           ("bt2", channel.bt2), (None, channel.output_filter)):
-        signal = model.respond(transfer, signal)
-        if name:
-            signal = model.compress(signal, channel.record["nonlinearity"][name])
-        if name == "csa":
-            csa_low = float(np.min(signal))
-    return float(np.max(signal)), float(np.min(signal)), csa_low
+    csa, slow = model.slow_stages(channel, signal, PILE_UP_CHARGE, start=model.STEP, period=period)
+    return float(np.max(slow)), float(np.min(slow)), float(np.min(csa))
 
 
 def pile_up(channel):

@@ -33,6 +33,8 @@ def ideal_record():
         "noise": {"s_i": 0.0, "k_i": 0.0, "s_v": 0.0, "k_f": 0.0},
         "nonlinearity": {stage: [0.0, 0.0] for stage in model.NONLINEAR_STAGES},
         "swing": {stage: 0.5 for stage in model.NONLINEAR_STAGES},
+        "dynamic": {stage: {"start": 0.0, "step": model.STEP, "charge": 100e-15, "terms": [[0.0, 0.0]]}
+                    for stage in model.DYNAMIC_STAGES},
         "noise_tables": {"frequency": frequency} | {name: [0.0, 0.0] for name in model.NOISE_TABLES},
         "supply": {"frequency": frequency} | {f"{node}_{part}": [0.0, 0.0] for node in model.SUPPLY_NODES
                                               for part in ("real", "imag")},
@@ -69,14 +71,17 @@ def test_detector_current_carries_its_whole_charge():
     assert np.sum(model.detector_current(time, 40e-15)) * model.STEP == pytest.approx(40e-15, rel=1e-9)
 
 
-def test_static_nonlinearity_compresses_with_its_sign():
+def test_bt2_term_adds_at_the_output_with_its_sign():
+    # the ideal record's output filter has no delay, so a -2 mV term of bt2 at 100 fC from 0.2 to
+    # 1 us after the pulse lowers the peak by 2 mV (Q / 100 fC)^2
+    delay = np.arange(0, 1e-6, model.STEP)
     record = ideal_record()
-    record["nonlinearity"]["bt2"] = [0.0, -0.1]
-    time, slow = model.slow_pulse(model.Channel(record), 40e-15)
-    reference = ideal_pulse()[1]
-    # bt2 drives SLOW_OUT through a filter with no delay here, so its peak u becomes u - 0.1 u^3
-    u = np.max(reference)
-    assert np.max(slow) == pytest.approx(u - 0.1 * u ** 3, rel=2e-3)
+    record["dynamic"]["bt2"]["terms"] = [list(np.where(delay >= 0.2e-6, -2e-3, 0.0))]
+    for charge in (50e-15, 100e-15):
+        time, slow = model.slow_pulse(model.Channel(record), charge)
+        linear = measure.pulse_peak(*ideal_pulse(charge), model.PULSE_START)[0]
+        expected = linear - 2e-3 * (charge / 100e-15) ** 2
+        assert measure.pulse_peak(time, slow, model.PULSE_START)[0] == pytest.approx(expected, rel=1e-4)
 
 
 # noise
@@ -138,6 +143,20 @@ def test_record_with_a_bad_value_fails(value):
     record = ideal_record()
     record["bt2"]["c_2"] = value
     with pytest.raises(ModelError, match="bt2.c_2"):
+        model.check_record(record)
+
+
+def test_record_without_dynamic_terms_fails():
+    record = ideal_record()
+    del record["dynamic"]["diff"]
+    with pytest.raises(ModelError, match="dynamic.diff"):
+        model.check_record(record)
+
+
+def test_record_with_unequal_dynamic_terms_fails():
+    record = ideal_record()
+    record["dynamic"]["diff"]["terms"] = [[0.0, 0.0], [0.0]]
+    with pytest.raises(ModelError, match="dynamic.diff.terms"):
         model.check_record(record)
 
 
@@ -255,3 +274,217 @@ def test_records_need_a_corner_and_a_folder(tmp_path):
         model_records.record_of(str(tmp_path))
     with pytest.raises(ModelError, match="missing"):
         model_records.record_of(f"tt={tmp_path}")
+
+
+# large-signal terms of the differentiator
+
+def linear_diff(charge, samples=4000):
+    """DIFF of the ideal record, from rest, over the first 2 us after the start of a detector pulse."""
+    channel = model.Channel(ideal_record())
+    time = model.time_grid()
+    diff = model.respond(channel.diff, model.respond(channel.csa, model.detector_current(time, charge)))
+    first = int(round(model.PULSE_START / model.STEP))
+    return diff[first:first + samples]
+
+
+def record_with_diff_term(terms, start=0.0):
+    record = ideal_record()
+    record["dynamic"]["diff"] = {"start": start, "step": model.STEP, "charge": 100e-15,
+                                 "terms": [list(term) for term in terms]}
+    return record
+
+
+def test_dynamic_terms_of_a_known_response():
+    delay = np.arange(200) * model.STEP
+    shapes = [np.exp(-delay / 20e-9), np.sin(delay / 15e-9), delay / delay[-1], -np.cos(delay / 40e-9)]
+    charges = np.array(model_bench.PULSE_CHARGES)
+    waveforms = [sum(shape * (charge / 100e-15) ** (power + 1) for power, shape in enumerate(shapes))
+                 for charge in charges]
+    terms = model_bench.dynamic_terms(charges, waveforms, 100e-15, powers=4)
+    assert terms.shape == (3, 200)
+    for term, shape in zip(terms, shapes[1:]):
+        assert np.allclose(term, shape, atol=1e-9)
+
+
+def test_dynamic_terms_are_given_at_the_reference_charge():
+    # y = x^2 with x = Q / 50 fC is (Q / 100 fC)^2 times 4
+    charges = np.array([10, 20, 30, 50]) * 1e-15
+    waveforms = [np.full(5, (charge / 50e-15) ** 2) for charge in charges]
+    terms = model_bench.dynamic_terms(charges, waveforms, 100e-15, powers=3)
+    assert np.allclose(terms[0], 4.0)
+    assert np.allclose(terms[1], 0.0, atol=1e-9)
+
+
+@pytest.mark.parametrize("charges, waveforms", [
+    ([10e-15, 40e-15, 70e-15], [[0.0, 1.0]] * 3),
+    ([10e-15, 40e-15, 70e-15, 100e-15], [[0.0, 1.0]] * 3),
+    ([10e-15, 40e-15, 70e-15, 100e-15], [[0.0, 1.0], [0.0, 1.0], [0.0], [0.0, 1.0]]),
+    ([10e-15, 40e-15, 70e-15, 100e-15], [[0.0, 1.0], [0.0, float("nan")], [0.0, 1.0], [0.0, 1.0]]),
+    ([10e-15, 40e-15, 40e-15, 100e-15], [[0.0, 1.0]] * 4),
+    ([10e-15, -40e-15, 70e-15, 100e-15], [[0.0, 1.0]] * 4),
+])
+def test_dynamic_terms_refuse_bad_input(charges, waveforms):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.dynamic_terms(charges, waveforms, 100e-15, powers=3)
+
+
+def test_dynamic_response_scales_with_each_power_of_the_charge():
+    block = {"start": 0.0, "step": model.STEP, "charge": 100e-15, "terms": [[0.0, 1.0, 0.0], [0.0, 0.0, 1.0]]}
+    time = model.PULSE_START + np.arange(3) * model.STEP
+    # at half the reference charge, a_2 counts a quarter and a_3 an eighth
+    assert np.allclose(model.dynamic_response(block, 50e-15, time), [0.0, 0.25, 0.125])
+    assert np.allclose(model.dynamic_response(block, 100e-15, time), [0.0, 1.0, 1.0])
+
+
+def test_dynamic_response_sits_at_the_pulse_and_wraps_with_a_period():
+    block = {"start": -2 * model.STEP, "step": model.STEP, "charge": 100e-15, "terms": [[0.0, 0.0, 1.0, 0.0]]}
+    time = np.arange(10) * model.STEP
+    lone = model.dynamic_response(block, 100e-15, time, start=4 * model.STEP)
+    assert np.argmax(lone) == 4 and lone.sum() == pytest.approx(1.0)
+    # pulse at step 1: the sample two steps before it is the last of a four-step period
+    wrapped = model.dynamic_response(block, 100e-15, time[:4], start=1 * model.STEP, period=4 * model.STEP)
+    assert np.allclose(wrapped, [0.0, 1.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("charge", [40e-15, 70e-15])
+def test_differentiator_term_compresses_the_pulse_with_its_sign(charge):
+    # a_2 = -k DIFF(Q_ref) makes DIFF(Q) = (1 - k Q / Q_ref) times its linear value
+    k = 0.1
+    record = record_with_diff_term([-k * linear_diff(100e-15)])
+    time, slow = model.slow_pulse(model.Channel(record), charge)
+    linear = measure.pulse_peak(*ideal_pulse(charge), model.PULSE_START)[0]
+    expected = linear * (1 - k * charge / 100e-15)
+    assert measure.pulse_peak(time, slow, model.PULSE_START)[0] == pytest.approx(expected, rel=2e-3)
+
+
+def test_differentiator_term_sets_the_model_inl():
+    # the same compression applied by hand to the linear peaks gives the same INL
+    k = 0.05
+    record = record_with_diff_term([-k * linear_diff(100e-15)])
+    channel = model.Channel(record)
+    charges = np.linspace(10e-15, 70e-15, 7)
+    peaks = [measure.pulse_peak(*model.slow_pulse(channel, charge), model.PULSE_START)[0] for charge in charges]
+    expected = [measure.pulse_peak(*ideal_pulse(charge), model.PULSE_START)[0] * (1 - k * charge / 100e-15)
+                for charge in charges]
+    assert measure.inl_pct(charges, peaks) == pytest.approx(measure.inl_pct(charges, expected), rel=0.01)
+    assert measure.inl_pct(charges, peaks) > 0.1
+
+
+def test_pile_up_at_a_low_rate_keeps_the_differentiator_term():
+    record = record_with_diff_term([-0.1 * linear_diff(100e-15)])
+    channel = model.Channel(record)
+    lone = measure.pulse_peak(*model.slow_pulse(channel, model_records.PILE_UP_CHARGE), model.PULSE_START)[0]
+    peak, _, _ = model_records.periodic_peak(channel, 1e-3)
+    assert peak == pytest.approx(lone, rel=1e-3)
+    assert lone < 0.97 * measure.pulse_peak(*ideal_pulse(), model.PULSE_START)[0]
+
+
+# transfer deck records
+
+def transfer_file(path, charge, csa_step=-2e12, diff_gain=3e12, por=0.0, end=1.25e-6):
+    time = np.arange(0, end, 1e-9)
+    delay = np.clip(time - model_bench.PULSE_AT, 0, None)
+    started = time >= model_bench.PULSE_AT
+    csa = 0.57 + np.where(started, csa_step * charge, 0.0)
+    diff = 0.57 + np.where(started, diff_gain * charge * np.exp(-delay / 165e-9), 0.0)
+    bt1 = 0.57 - np.where(started, diff_gain * charge * np.sin(delay / 300e-9), 0.0)
+    bt2 = 0.3 + np.where(started, diff_gain * charge * np.sin(delay / 400e-9), 0.0)
+    lines = ["time csa diff bt1 bt2 por"] + [f"{t:.12e} {c:.12e} {d:.12e} {b:.12e} {e:.12e} {por:.3e}"
+                                             for t, c, d, b, e in zip(time, csa, diff, bt1, bt2)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def transfer_files(folder, **options):
+    for charge in model_bench.PULSE_CHARGES:
+        transfer_file(folder / model_bench.pulse_file(charge), charge, **options)
+
+
+def test_transfer_records_give_the_csa_steps(tmp_path):
+    transfer_files(tmp_path)
+    charges, pulses = model_bench.transfer_pulses(tmp_path)
+    steps = model_bench.csa_steps(pulses)
+    assert np.allclose(steps, -2e12 * charges)
+    assert np.interp(0.0, *pulses[-1]["diff"]) == pytest.approx(3e12 * 100e-15)
+
+
+def test_transfer_records_of_a_linear_block_give_no_dynamic_terms(tmp_path):
+    transfer_files(tmp_path)
+    charges, pulses = model_bench.transfer_pulses(tmp_path)
+    terms = model_bench.large_signal_terms(charges, pulses, ideal_record())
+    for stage in model.DYNAMIC_STAGES:
+        assert terms[stage]["charge"] == pytest.approx(100e-15)
+        assert np.max(np.abs(terms[stage]["terms"])) < 1e-9
+
+
+def exponential_through_a_pole(delay, gain=-2.0, tau_in=165e-9, tau=50e-9):
+    """A pulse exp(-t / tau_in) through gain / (1 + s tau)."""
+    t = np.clip(delay, 0, None)
+    return gain * tau_in / (tau_in - tau) * (np.exp(-t / tau_in) - np.exp(-t / tau))
+
+
+def test_residual_of_a_linear_stage_is_its_own_error_only():
+    delay = np.arange(-50e-9, 1.5e-6, 0.2e-9)
+    before = (delay, np.where(delay >= 0, np.exp(-np.clip(delay, 0, None) / 165e-9), 0.0))
+    transfer = lambda s: -2.0 / (1 + s * 50e-9)
+    exact = (delay, exponential_through_a_pole(delay))
+    peak = np.max(np.abs(exponential_through_a_pole(delay)))
+    # the 0.5 ns steps of the model's grid leave about 1 % of the peak at the sharp start
+    assert np.max(np.abs(model_bench.residual(before, exact, transfer))) < 0.02 * peak
+    # an output of the wrong sign, or twice the gain, leaves the whole response over
+    flipped = (delay, -exponential_through_a_pole(delay))
+    doubled = (delay, exponential_through_a_pole(delay, gain=-4.0))
+    assert np.max(np.abs(model_bench.residual(before, flipped, transfer))) == pytest.approx(2 * peak, rel=0.02)
+    assert np.max(np.abs(model_bench.residual(before, doubled, transfer))) == pytest.approx(peak, rel=0.02)
+
+
+def test_bt1_terms_are_what_bt1_adds_to_its_linear_response(tmp_path):
+    # BT1 of each pulse is the linear bt1 of the ideal record plus 1 mV (Q / 100 fC)^2 from 100 ns on
+    transfer_files(tmp_path)
+    charges, pulses = model_bench.transfer_pulses(tmp_path)
+    block = ideal_record()["bt1"]
+    stage = lambda s: model.bridged_t_stage(s, block)
+    delay = model_bench.window()
+    for charge, pulse in zip(charges, pulses):
+        # the residual of an output that stays at rest is the linear response with its sign turned
+        linear = -model_bench.residual(pulse["diff"], (delay, np.zeros_like(delay)), stage)
+        added = 1e-3 * (charge / 100e-15) ** 2 * (delay >= 100e-9)
+        pulse["bt1"] = (delay, linear + added)
+    terms = model_bench.large_signal_terms(charges, pulses, ideal_record())["bt1"]
+    quadratic = np.array(terms["terms"][0])
+    assert np.allclose(quadratic[delay >= 101e-9], 1e-3, atol=2e-5)
+    assert np.allclose(quadratic[delay < 99e-9], 0.0, atol=2e-5)
+    assert np.max(np.abs(terms["terms"][1:])) < 2e-5
+
+
+def test_transfer_deck_runs_the_charges_that_the_bench_reads():
+    deck = (Path(model_bench.DECKS) / "transfer.sp").read_text()
+    loop = next(line for line in deck.splitlines() if line.strip().startswith("foreach"))
+    names = loop.split()[2:]
+    assert [model_bench.spice_number(name) for name in names] == pytest.approx(list(model_bench.PULSE_CHARGES))
+    assert all(f"transfer_{name}.txt" == model_bench.pulse_file(model_bench.spice_number(name)) for name in names)
+
+
+def test_transfer_records_missing_one_charge_fail(tmp_path):
+    transfer_files(tmp_path)
+    (tmp_path / model_bench.pulse_file(55e-15)).unlink()
+    with pytest.raises(model_bench.BenchError, match="missing"):
+        model_bench.transfer_pulses(tmp_path)
+
+
+def test_garbled_transfer_record_fails(tmp_path):
+    transfer_files(tmp_path)
+    (tmp_path / model_bench.pulse_file(40e-15)).write_text((CASES / "model_transfer_garbled.txt").read_text())
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transfer_pulses(tmp_path)
+
+
+def test_transfer_record_with_por_asserted_fails(tmp_path):
+    transfer_files(tmp_path, por=1.2)
+    with pytest.raises(model_bench.BenchError, match="POR"):
+        model_bench.transfer_pulses(tmp_path)
+
+
+def test_transfer_record_cut_short_fails(tmp_path):
+    transfer_files(tmp_path, end=0.8e-6)
+    with pytest.raises(model_bench.BenchError, match="cover"):
+        model_bench.transfer_pulses(tmp_path)

@@ -51,9 +51,8 @@ xdiff_amp VDD VSS REFS PZ_AMP DIFF IB_DIFF shaper_amp
 xdiff_net PZ DIFF VSS diff_network
 vdiff_break PZ_AMP PZ dc 0 ac 0
 idiff_break 0 PZ_AMP dc 0 ac 0
-* current drawn from PZ: ac, and a slow ramp for the stages' static transfer
-ipz_test PZ_RAMP VSS dc 0 ac 0 pwl(0 0 10u 0 110u 12u)
-vpz_ramp PZ PZ_RAMP 0
+* current drawn from PZ
+ipz_test PZ VSS dc 0 ac 0
 
 * first bridged-T
 xbt1_amp VDD VSS REFS VG1_AMP BT1 IB_BT1 shaper_amp
@@ -193,16 +192,5 @@ ac dec 10 100 1g
 let break = i(vfast_break)
 wrdata loop_fast_current.txt break
 alter @ifast_break[acmag]=0
-
-* large signal: a current drawn from PZ, ramped over 100 us so that the capacitors carry under
-* 0.2 % of it, which every stage follows at its DC gain. A DC sweep would solve each point afresh
-* and fall back to a power-up transient where Newton fails.
-tran 0.1u 110u 0 0.1u
-let ramp = i(vpz_ramp)
-let diff = v(diff)
-let bt1 = v(bt1)
-let bt2 = v(bt2)
-let slow = v(slow_out)
-wrdata stages.txt ramp diff bt1 bt2 slow
 .endc
 .end

@@ -1,6 +1,6 @@
-* PUDEX model: CSA_OUT steps of 10 to 100 fC, each taken back by an equal negative charge
+* PUDEX model: the slow shaper driven by the CSA, one detector pulse each run
 
-vsupply SUPPLY 0 {vdd}
+vsupply SUPPLY 0 dc {vdd}
 rsupply SUPPLY VDD 0.5
 vss VSS 0 0
 
@@ -26,7 +26,7 @@ rinj7 INJ7 0 1
 xcsa VDD VSS IN IN CSA_OUT POR VFB VWELL BN BN BP BP IB_CSA VBPF VBP4 VBP4F csa
 xcsa_filter VDD VSS IB_CSA VBPF VBP4 VBP4F csa_filter
 
-* its loads: pole-zero network into the differentiator, and the fast shaper
+* pole-zero network and differentiator, and the fast shaper on CSA_OUT
 xpzc CSA_OUT PZ VFB VWELL VSS pzc
 xref_filter VIN_REF REFS VSS reference_filter
 xdiff_amp VDD VSS REFS PZ DIFF IB_DIFF shaper_amp
@@ -34,16 +34,18 @@ xdiff_net PZ DIFF VSS diff_network
 xfast VDD VSS CSA_OUT VIN_REF IB_FAST FAST_OUT fast_shaper
 cfast FAST_OUT VSS 0.2p
 
-* a charge and its return 1 us later, every 2 us
-xq10 IN charge amount=10f start=1u
-xq40 IN charge amount=40f start=3u
-xq70 IN charge amount=70f start=5u
-xq100 IN charge amount=100f start=7u
+* bt1 and bt2, with the output filter and the next stage's 1 pF
+xbt1_amp VDD VSS REFS VG1 BT1 IB_BT1 shaper_amp
+xbt1_net DIFF VG1 BT1 VSS bt1_network
+xbt2_ref VIN_REF VREF2 REF2 VSS bt2_reference
+xbt2_amp VDD VSS REF2 VG2 BT2 IB_BT2 shaper_amp
+xbt2_net BT1 VG2 BT2 VSS bt2_network
+xfilter BT2 SLOW_OUT VSS output_filter
+cslow SLOW_OUT VSS 1p
 
-.subckt charge IN amount=10f start=1u
-ipulse 0 IN pwl(0 0 {start} 0 {start+0.2n} {amount/1.8n} {start+1.8n} {amount/1.8n} {start+2n} 0
-+ {start+1u} 0 {start+1u+0.2n} {-amount/1.8n} {start+1u+1.8n} {-amount/1.8n} {start+1u+2n} 0)
-.ends charge
+* the benches' detector pulse, 1.8 ns with 0.2 ns edges
+.param qstep=10f
+ipulse 0 IN pwl(0 0 200n 0 200.2n {qstep/1.8n} 201.8n {qstep/1.8n} 202n 0)
 
 .include spice/slow_shaper.spice
 .include spice/fast_shaper.spice
@@ -58,12 +60,19 @@ optran 1 0 1 50n 300u 20u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save csa_out diff por
-tran 0.5n 9u 0 5n
-let csa = v(csa_out)
-let diff = v(diff)
-let por = v(por)
-wrdata steps.txt csa diff por
+save csa_out diff bt1 bt2 por
+* each charge from its own operating point, so that no tail of an earlier pulse reaches the next
+foreach charge 10f 25f 40f 55f 70f 100f
+  alterparam qstep = $charge
+  reset
+  tran 0.5n 1.22u 0 5n
+  let csa = v(csa_out)
+  let diff = v(diff)
+  let bt1 = v(bt1)
+  let bt2 = v(bt2)
+  let por = v(por)
+  wrdata transfer_{$charge}.txt csa diff bt1 bt2 por
+end
 .endc
 
 .end

@@ -100,12 +100,12 @@ schematics with estimated wire loads.
 
 The Python model (pudex/model.py) builds the channel's transfer from the parameters that block
 simulations give at each corner: C_F, R_F and the loop gain of the CSA, the pole-zero network, every
-resistor and capacitor of the shaper measured alone, each amplifier's gain and gain-bandwidth, a
-cubic of each stage's large-signal transfer, each block's noise density and its supply transfer.
-The model bench runs those simulations, then the whole channel on transistors at 40 fC, and
-compares the two slow-path peaks (row model_agreement above). Its nonlinearity is about ten times
-smaller than the transistors', so its linearity figure is not the channel's; the records in
-doc/records/ say so.
+resistor and capacitor of the shaper measured alone, each amplifier's gain and gain-bandwidth,
+each block's noise density and its supply transfer. Its nonlinearity comes from each shaper
+stage's measured large-signal pulse response, which the model adds to the stage's linear output
+(most of the channel's INL starts in the differentiator). The model bench runs those simulations,
+then the whole channel on transistors at 40 fC, and compares the two slow-path peaks (row
+model_agreement above).
 
 <!-- model table: written by pudex/datasheet.py, do not edit -->
 <!-- end of model table -->

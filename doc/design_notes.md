@@ -463,8 +463,8 @@ checks. The counter now loads TAIL_CYCLES, and PARK rises 90 cycles after the fi
 
 The model (pudex/model.py) takes its parameters from block simulations that the model bench runs at
 each corner, and builds the slow pulse by inverse FFT of the channel's transfer, stage by stage,
-with each stage's fitted cubic applied to its output (doc/records/README.md lists how each
-parameter is found).
+with each shaper stage's measured large-signal terms added to its output (doc/records/README.md
+lists how each parameter is found).
 
 **Every block analysis at the slow corner fell back to the power-up transient.** The nodesets of
 the channel bench do not cover the model's own decks, so each `.ac` and `.noise` there took a
@@ -475,12 +475,53 @@ analysis as nodesets, and a corner takes about 40 s.
 steps carried a sixth too little or too much charge, depending on where the samples fell. The
 model averages the current over each step, so every step carries its exact share.
 
-**The model's nonlinearity is ten times too small.** Its INL over 10 to 70 fC is 0.01 to 0.04 %FS
-against 0.27 to 0.30 %FS from the linearity bench. In the transistor runs the differentiator's
-peak compresses by 9 % from 10 to 100 fC, which the cubic fitted to its slow current-ramp
-transfer does not show. Slewing of the differentiator amplifier would explain it, but that was
-not measured. The row stays in the pending list, and the linearity record says it is not the
-channel's.
+**The model's nonlinearity was ten times too small.** With a cubic per stage fitted to a 100 us
+current ramp drawn from PZ, its INL over 10 to 70 fC was 0.01 to 0.04 %FS at tt, slow and fast,
+against 0.178, 0.298 and 0.141 %FS from the linearity bench. To find where the transistors' INL
+starts, we ran the linearity pulses (and 100 fC) at each corner with every slow-path node saved,
+and passed each node's pulse through the model's linear stages after it. The INL at SLOW_OUT, in
+%FS:
+
+| Node passed on | tt | slow | fast |
+|---|---|---|---|
+| CSA_OUT | 0.005 | 0.059 | 0.035 |
+| DIFF | 0.185 | 0.310 | 0.114 |
+| BT1 | 0.175 | 0.292 | 0.161 |
+| BT2 | 0.178 | 0.298 | 0.141 |
+| SLOW_OUT itself | 0.178 | 0.298 | 0.141 |
+
+The differentiator makes nearly all of it, and bt1 adds some at the fast corner. PZ falls by about
+90 mV at 70 fC before the differentiator amplifier catches up, and DIFF's peak compresses by 7 to
+12 % from 10 to 100 fC. A ramp over 100 us leaves PZ at its virtual ground, so the static fit could not see this.
+We scored each try by the model's INL and its 40 fC peak error at tt, slow and fast. Nothing was
+fitted to the linearity bench, whose runs served only for the table above and one check.
+
+| Try | Model INL, %FS | Peak error |
+|---|---|---|
+| static cubics from the ramp | 0.012, 0.042, 0.022 | 0.21, 0.03, 1.13 % |
+| 1, DIFF terms from the old transfer deck | 0.126, 0.180, 0.097 | 0.52, 1.11, 1.14 % |
+| 2, DIFF terms from one run per charge | 0.175 at tt | 0.26 % at tt |
+| 3, terms for DIFF, BT1 and BT2 | 0.176, 0.272, 0.124 | 0.29, 1.66, 0.57 % |
+
+**First try, DIFF's pulse terms from the old transfer deck.** The differentiator's linear output
+gets a waveform added, a2 x^2 + a3 x^3 with x = Q/100 fC, fitted at every time step to DIFF in the
+transfer deck of that time (10, 40, 70 and 100 fC through the real CSA). This ran on the parameter
+records of the earlier model run, outside the bench. The slow corner came out 1.66 times low. That
+deck played its four charges in one transient with a return pulse 1 us after each, so every pulse
+began on the tail of the one before (up to 2.5 mV at DIFF), and DIFF had no bt1 to drive.
+
+**Second try, one run per charge.** The transfer deck now runs 10, 25, 40, 55, 70 and 100 fC each
+from its own operating point, DIFF drives bt1, and the fit goes to the fourth power. The bench gave
+0.175 %FS at tt. As a check, terms fitted in the same way to the linearity runs' own DIFF gave
+0.095 %FS at fast against 0.141. The cubic that the ramp gives bt1 at fast does not follow what
+bt1 does to a 400 ns pulse.
+
+**Third try, kept: terms for every shaper stage.** bt1 and bt2 get the same kind of terms, each
+taken from its measured output less the model's linear stage driven by the measured node before
+it, and bt2 with the output filter and 1 pF now loads bt1 in the transfer deck. The ramp and its
+static cubics are gone, which pays for the longer transfer deck, and a corner takes 38 to 47 s.
+The INL is within 15 % of the linearity bench at every corner. The CSA's own cubic now only
+shapes the CSA_OUT of the pile-up record, because the differentiator's terms already hold it.
 
 ## Layout of the charge amplifier
 

@@ -14,35 +14,57 @@ from the model alone, read from the parameter records of one model bench run at 
 | CSA | C_F, R_F, input capacitance C_T (detector included), open-loop A0 and gain-bandwidth | feedback admittance at 10 Hz and 100 kHz, Tian's loop gain broken between FB and IN |
 | pole-zero network | C_PZC, R_PZ | its admittance between CSA_OUT and PZ |
 | differentiator, bt1, bt2, fast shaper | resistors and capacitors, amplifier A0 and gain-bandwidth, amplifier input capacitance | each kit resistor and capacitor of spice/slow_shaper.spice and spice/fast_shaper.spice alone in ac, Tian's loop gain of each amplifier |
-| nonlinearity | cubic of each stage's output against its input | CSA_OUT steps of 10 to 100 fC, and a 100 us current ramp drawn from PZ for the three shaper stages |
+| CSA_OUT | cubic of the step against charge | CSA_OUT 100 ns after detector pulses of 10 to 100 fC |
+| large signal of differentiator, bt1, bt2 | waveforms of each stage's output beyond its linear response, in the second to fourth power of the charge | the same pulses (10, 25, 40, 55, 70 and 100 fC, each from its own operating point) through the CSA, pole-zero network and slow shaper |
 | noise | white and flicker current at IN, white and flicker voltage on C_T + C_F, densities at PZ and at each amplifier input | `.noise` at SLOW_OUT by device, each block's share referred to its own input |
 | supply | each block's own output per volt on VDD | ac from the supply |
 
 The amplifier gain-bandwidth is fitted where each loop behaves as an integrator, and each stage's
 transfer uses the full nodal expression with that amplifier, so the finite gain, the amplifier
 poles and the wire loads at each virtual ground come in without a separate correction. The pulse
-is found by inverse FFT of the transfer over a 131 us record with 0.5 ns steps, stage by stage,
-with each stage's static cubic applied to its output.
+is found by inverse FFT of the transfer over a 131 us record with 0.5 ns steps, stage by stage.
+
+Each shaper stage then adds its large-signal terms to its linear output. For a stage driven by the
+node before it, we take the measured output of each pulse, subtract the model's linear stage driven
+by the measured input, and fit what is left at every time step as a2 x^2 + a3 x^3 + a4 x^4 (plus a
+linear term that is dropped), with x the charge over 100 fC. The differentiator's input is the
+detector itself, so its terms also hold the CSA's nonlinearity, and the CSA's own cubic only shapes
+the CSA_OUT that the pile-up record reports. The terms cover 20 ns before to 1 us after the pulse.
+At 70 fC and tt, for example, DIFF peaks at 188 mV, and its terms hold the edge back by up to 49 mV
+at 10 ns and take about 1 % off the area of the pulse.
 
 ## Agreement with the transistors
 
-From `signoff sim signoff/pudex.toml model --corner tt,slow,fast` on the working tree of commit
-2a3ab77 with the model's files added, extracted CSA. The limit is the specification's 5 %.
+From `signoff sim signoff/pudex.toml model --corner tt,slow,fast -j 1` on the working tree of
+commit 15ac4b7 with the model's changes, extracted CSA. The limit is the specification's 5 %.
 
 | Corner | Transistors, mV | Model, mV | Error | Model t_peak, ns | Model ENC, e- | Model PSR, fC |
 |---|---|---|---|---|---|---|
-| tt | 202.73 | 202.30 | 0.21 % | 402.3 | 285.0 | 0.28 |
-| slow | 183.33 | 183.27 | 0.03 % | 485.7 | 278.3 | 0.27 |
-| fast | 220.90 | 223.40 | 1.13 % | 329.7 | 298.5 | 0.35 |
+| tt | 202.70 | 202.11 | 0.29 % | 401.8 | 285.0 | 0.28 |
+| slow | 183.30 | 180.25 | 1.66 % | 486.0 | 278.3 | 0.27 |
+| fast | 220.87 | 222.12 | 0.57 % | 328.7 | 298.5 | 0.35 |
 
-Each corner takes about 40 s on one core. The transistor benches gave 394.9, 475.6 and 323.4 ns of
+Each corner takes 38 to 47 s on one core. The pulse and noise benches, when last run with the
+extracted CSA (not again for these records), gave 394.9, 475.6 and 323.4 ns of
 peaking time and 279.6, 275.8 and 291.2 e- of ENC, so the model runs about 2 % long in peaking time
 and within 3 % in ENC.
 
-The model's integral nonlinearity over 10 to 70 fC is 0.01 to 0.04 %FS, against 0.27 to 0.30 %FS
-from the linearity bench. The static cubics of the blocks do not hold the mechanism that sets the
-transistor figure, so the model's linearity record understates the nonlinearity by about ten
-times and must not be read as the channel's.
+The model's integral nonlinearity over 10 to 70 fC follows the linearity bench (`signoff sim
+signoff/pudex.toml linearity --samples 0` at each corner, same working tree) within 15 %:
+
+| Corner | Linearity bench, %FS | Model, %FS | Bench over model |
+|---|---|---|---|
+| tt | 0.178 | 0.176 | 1.01 |
+| slow | 0.298 | 0.272 | 1.10 |
+| fast | 0.141 | 0.124 | 1.14 |
+
+Nearly all of it comes from the differentiator. The CSA's edge pulls PZ down by 12 to 14 mV per
+10 fC (about 90 mV at 70 fC) before the differentiator amplifier answers, which is beyond the
+linear range of its input pair. DIFF's edge is then delayed, and its peak falls by 7 to 12 % from
+10 to 100 fC over the corners. We take this for slewing of the differentiator amplifier, though
+nothing inside the amplifier was measured. bt1 adds a little at the fast corner. A slow ramp
+through the stages shows none of this, which is why the static cubics that the model used before
+gave ten times too little.
 
 ## Records
 
@@ -56,14 +78,16 @@ times and must not be read as the channel's.
 | Corner | ENC at 1, 2, 10 pF, e- | Worst PSR, 10 kHz to 10 MHz, fC | Peak shift at 10 kHz | CSA_OUT lowest at 50 kHz |
 |---|---|---|---|---|
 | tt | 269, 285, 545 | 0.28 | 0.00 % | -219 mV |
-| slow | 266, 278, 490 | 0.27 | 0.07 % | -509 mV |
-| fast | 276, 298, 642 | 0.35 | 0.00 % | -127 mV |
+| slow | 266, 278, 490 | 0.27 | 0.00 % | -503 mV |
+| fast | 276, 299, 642 | 0.35 | 0.00 % | -127 mV |
 
 The pulses of the pile-up record arrive at a fixed rate, not at random. The slow path itself
 hardly shifts, but the charge drains from C_F only through R_F, so CSA_OUT sits lower as the rate
 rises (by Q R_F times the rate). Where it falls further than the largest charge step that the CSA's
 cubic was fitted to, the row has `within_csa_fit` 0, its figures are extrapolated, and the real
-CSA may leave its range. At 50 kHz that is the case at tt and slow.
+CSA may leave its range. At 50 kHz that is the case at tt and slow. Note that the large-signal
+terms were measured from rest, so the peak shift does not include any change of the CSA's or the
+differentiator's gain with the lower CSA_OUT level.
 
 ## Making them again
 
