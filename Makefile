@@ -64,9 +64,12 @@ RUN ?= $(error name the run that made SPEC, e.g. RUN="the CI run of commit abc12
 datasheet:
 	$(PYTHON) -m pudex.datasheet $(SPEC) --run "$(RUN)"
 	$(PYTHON) -m pudex.plots pulses doc/datasheet/pulses.png --folder $(SPEC)/linearity/tt --title "tt, $(RUN)"
-	$(PYTHON) -m pudex.plots linearity doc/datasheet/linearity.png --folder $(SPEC)/linearity/tt --title "tt, $(RUN)"
+	$(PYTHON) -m pudex.plots linearity doc/datasheet/linearity.png --folder $(SPEC)/linearity/tt \
+	  --record doc/records/model_linearity.csv --title "tt, $(RUN), and the model's records"
 	$(PYTHON) -m pudex.plots noise doc/datasheet/noise.png --folder $(SPEC)/noise/tt --title "tt, $(RUN)"
 	$(PYTHON) -m pudex.plots testmode doc/datasheet/testmode.png --folder $(SPEC)/testmode/tt --title "tt, $(RUN)"
+	$(PYTHON) -m pudex.plots enc doc/datasheet/enc.png --record doc/records/model_enc_detector.csv --title "model records (doc/records)"
+	$(PYTHON) -m pudex.plots psr doc/datasheet/psr.png --record doc/records/model_psr.csv --title "model records (doc/records)"
 
 # Magic's extraction of the CSA (through signoff extract, which also matches it to the schematic),
 # then each device's parallel fingers merged into one: the channel benches simulate this netlist

@@ -8,6 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from pudex import post
 from pudex.measure import MeasureError
 
 BEGIN = "<!-- electrical table: written by pudex/datasheet.py, do not edit -->"
@@ -81,18 +82,32 @@ def limit(row):
     return ", ".join(parts)
 
 
-def source(netlists):
-    if "extracted" in netlists:
-        return "extracted CSA"
-    return "schematic" if netlists else ""
+# benches that simulate no transistor netlist
+NOT_SPICE = {"logic": "RTL in Icarus", "flow": "OpenROAD flow"}
 
 
-def table(config, values, run):
+def source(spec, figure):
+    """What a row's figure was simulated on: the bench's cells as signoff gave them to its run."""
+    bench = figure.split(".")[0]
+    if bench in NOT_SPICE:
+        return NOT_SPICE[bench]
+    cells = sorted(Path(spec).glob(f"{bench}/*/cells.spice"))
+    if not cells:
+        raise MeasureError(f"no cells.spice in the runs of bench {bench}")
+    extracted = {post.extracted(path.parent) for path in cells
+                 if re.search(r"^\.subckt csa\s", path.read_text(), re.M)}
+    netlist = "extracted CSA" if extracted == {True} else "schematic" if extracted <= {False} else "mixed"
+    return f"model against the {netlist}" if bench == "model" else netlist
+
+
+def table(config, values, run, spec):
     lines = ["| Parameter | Conditions | Min | Typ | Max | Limit | Unit | From |",
              "|---|---|---|---|---|---|---|---|"]
     for row in spec_rows(config):
         measured = values.get(row["name"], [])
-        about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
+        about = row.get("about", row["name"])
+        if row.get("stretch") and "stretch" not in about:
+            about += " (stretch)"
         if not measured:
             lines.append(f"| {about} | not measured | | | | {limit(row)} | {row.get('unit', '')} | |")
             continue
@@ -107,7 +122,7 @@ def table(config, values, run):
             conditions = ", ".join(where for where, _, _ in measured)
         lines.append(f"| {about} | {conditions} | {number(min(numbers))} | {number(typical)} | "
                      f"{number(max(numbers))} | {limit(row)} | {row.get('unit', '')} | "
-                     f"{source({netlist for _, _, netlist in measured})} |")
+                     f"{source(spec, row['figure'])} |")
     lines.append("")
     lines.append(f"Figures from {run}.")
     return "\n".join(lines)
@@ -148,7 +163,7 @@ def main(argv=None):
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     args = parser.parse_args(argv)
     try:
-        block = table(args.config, read_values(Path(args.spec) / "values.csv"), args.run)
+        block = table(args.config, read_values(Path(args.spec) / "values.csv"), args.run, args.spec)
         path = Path(args.datasheet)
         text = replace_block(path.read_text(), block)
         text = replace_block(text, model_table(args.spec, args.run), MODEL_BEGIN, MODEL_END)

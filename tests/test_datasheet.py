@@ -38,10 +38,18 @@ offset,tt sample 3,0.25,mV,schematic
 """
 
 
+EXTRACTED = ".subckt csa IN OUT\nM1 OUT IN 0 0 nmos\nC1 OUT 0 1f\n.ends csa\n"
+SCHEMATIC = ".subckt csa IN OUT\nXM1 OUT IN 0 0 sg13_lv_nmos\n.ends csa\n"
+
+
 @pytest.fixture
 def files(tmp_path):
     (tmp_path / "config.toml").write_text(CONFIG)
     (tmp_path / "values.csv").write_text(VALUES)
+    for bench, cells in (("channel", EXTRACTED), ("pulse", SCHEMATIC), ("power", SCHEMATIC)):
+        for corner in ("tt", "slow"):
+            (tmp_path / bench / corner).mkdir(parents=True)
+            (tmp_path / bench / corner / "cells.spice").write_text(cells)
     return tmp_path
 
 
@@ -50,23 +58,23 @@ def row_of(text, about):
 
 
 def test_min_typ_max_over_the_corners(files):
-    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run 1")
+    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run 1", files)
     assert row_of(text, "Gain") == "| Gain | tt, slow, fast | 4.50 | 5.00 | 5.50 | at least 4, at most 6 | mV/fC | extracted CSA |"
     assert text.endswith("Figures from run 1.")
 
 
 def test_samples_have_no_typical_and_any_order_gives_the_extremes(files):
-    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run")
+    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run", files)
     assert row_of(text, "Offset, mismatch samples") == (
         "| Offset, mismatch samples | 3 mismatch samples at tt | -0.500 |  | 1.50 | at most 2 | mV | schematic |")
     reordered = VALUES.replace("tt sample 1,1.5", "tt sample 1,-0.5").replace("tt sample 2,-0.5", "tt sample 2,1.5")
     (files / "values.csv").write_text(reordered)
-    again = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run")
+    again = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run", files)
     assert row_of(again, "Offset, mismatch samples") == row_of(text, "Offset, mismatch samples")
 
 
 def test_a_row_without_values_says_so(files):
-    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run")
+    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run", files)
     assert row_of(text, "Power") == "| Power | not measured | | | | at most 3 |  | |"
 
 
@@ -99,3 +107,14 @@ def test_model_table_reads_every_corner(tmp_path):
     (tmp_path / "model" / "slow" / "command.log").unlink()
     with pytest.raises(MeasureError, match="missing"):
         datasheet.model_table(tmp_path, "run")
+
+
+def test_the_source_follows_each_bench(files):
+    assert datasheet.source(files, "channel.gain") == "extracted CSA"
+    assert datasheet.source(files, "pulse.offset") == "schematic"
+    assert datasheet.source(files, "logic.failures") == "RTL in Icarus"
+    (files / "model" / "tt").mkdir(parents=True)
+    (files / "model" / "tt" / "cells.spice").write_text(EXTRACTED)
+    assert datasheet.source(files, "model.peak_error_pct") == "model against the extracted CSA"
+    with pytest.raises(MeasureError, match="no cells.spice"):
+        datasheet.source(files, "noise.enc_e")

@@ -15,16 +15,15 @@ schematics of the leaf cells.
 
 ## Results
 
-The figures come from `make test` (through `.ci/run`) on a clean clone of commit abb511e, which
-ran `signoff run` on signoff/pudex.toml (SIGNOFF OPEN, all that failed is pending) and
-signoff/pudex_csa.toml (SIGNOFF PASS) in 23.0 minutes on two cores. Every channel bench simulates
-the drawn CSA from its C-only extraction (parallel fingers merged, see `make extract`); bias,
-pzc, the shaper and fast amplifiers and the injection units are schematics with estimated wire
-loads. signoff labels these rows "on the schematic" because the configuration is of kind models.
-Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
-passives) and fast (ff, 1.32 V, 85 C, bcs passives). Mismatch rows use 10 fixed-seed samples at
-tt. The CSA's own phase margin as drawn comes from `signoff run signoff/pudex_csa.toml`.
-Nothing here comes from the model yet.
+The figures come from `make test` (through `.ci/run`) on a clean clone of commit 09f5750, which
+ran `signoff run` on signoff/pudex.toml and signoff/pudex_csa.toml in 27.0 minutes on two cores.
+Both ended SIGNOFF PASS, and every planted fault was caught. Every transistor bench simulates the
+drawn CSA from its C-only extraction (parallel fingers merged, see `make extract`); bias, pzc,
+the shaper and fast amplifiers and the injection units are schematics with estimated wire loads.
+signoff labels these rows "on the schematic" because the configuration is of kind models. Corners
+are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
+passives). Mismatch rows use 10 fixed-seed samples at tt. The datasheet has min, typ and max of
+every row.
 
 | Row | Limit | Worst | At | Margin | Status |
 |---|---|---|---|---|---|
@@ -33,12 +32,12 @@ Nothing here comes from the model yet.
 | inl, 10 to 70 fC | 2 %FS | 0.30 %FS | slow | 1.70 %FS | met |
 | enc, 2 pF, from .noise | 400 e- rms | 291.2 e- | fast | 108.8 e- | met |
 | enc_stretch | 250 e- rms | 291.2 e- | fast | -41.2 e- | stretch, missed |
-| peaking_time, from 1% of peak | 320 to 480 ns | 323.4 ns | fast | 3.4 ns | met |
+| peaking_time, from 1% of peak | 320 to 480 ns | 322.8 ns | fast | 2.8 ns | met |
 | undershoot after 40 fC | 2% of peak | 0.58% | slow | 1.42% | met |
 | undershoot_mismatch | 2% of peak | 0.56% | tt sample 10 | 1.44% | met |
 | psr, 10 mV sine, 0.1 to 5 MHz | 1 fC | 0.35 fC | fast | 0.65 fC | met |
-| test_charge, 10 and 40 fC, single, 1100 and 1010 | 3% | 0.50% | slow | 2.50% | met |
-| test_charge_mismatch | 3% | 0.36% | tt sample 2 | 2.64% | met |
+| test_charge, 10 and 40 fC, single, 11000000 and 10100000 through the sequencer | 3% | 0.50% | slow | 2.50% | met |
+| test_charge_mismatch | 3% | 0.40% | tt sample 6 | 2.60% | met |
 | power at 1.2 V, 27 C | 3 mW | 2.539 mW | tt | 0.46 mW | met |
 | fast_peaking_time | 22 to 40 ns | 38.1 ns | slow | 1.9 ns | stretch, met |
 | pm_csa | 45 deg | 84.0 deg | slow | 39.0 deg | met |
@@ -50,26 +49,29 @@ Nothing here comes from the model yet.
 | pm_shaper2 | 45 deg | 70.2 deg | fast | 25.2 deg | met |
 | pm_fast | 45 deg | 84.6 deg | slow | 39.6 deg | met |
 | startup_bias | 50 us | 35.9 us | slow | 14.1 us | met |
-| startup_boosters | 1000 us | 219.7 us | slow | 780 us | met |
+| startup_boosters | 1000 us | 219.4 us | slow | 780.6 us | met |
+| model_agreement, slow peak at 40 fC | 5% | 1.66% | slow | 3.34% | met |
+| logic_bench, failed checks | 0 | 0 | | | met |
+| logic_reset, unknown outputs | 0 | 0 | | | met |
+| flow_violations | 0 | 0 | | | met |
+| setup_slack, slow and fast, 5% derate | 0 ns | 67.3 ns | | 67.3 ns | met |
+| hold_slack, slow and fast, 5% derate | 0 ns | 0.11 ns | | 0.11 ns | met |
 | boost_n_gain (project row) | 15 dB | 27.9 dB | fast | 12.9 dB | met |
 | boost_p_gain (project row) | 15 dB | 17.3 dB | fast | 2.3 dB | met |
 | boost_n_corner (project row) | 0.5 to 5 kHz | 1596 Hz | slow | 1.1 kHz | met |
 | boost_p_corner (project row) | 0.5 to 5 kHz | 702 Hz | slow | 202 Hz | met |
 | feedback_resistance (project row) | 24 MOhm | 37.2 MOhm | fast | 13.2 MOhm | met |
 | drc, lvs of the drawn CSA (pudex_csa) | clean, matched | | | | met |
-| model_agreement | 5% | | | | not built |
-| logic_bench, logic_reset | 0 | | | | not built |
-| flow_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | | | | not built |
+
+The planted faults are the shaper amplifier's Miller capacitor returned to VSS (caught by
+pm_diff), bt2's feedback capacitor typed a tenth of its size (caught by function, and the model
+follows it), the sequencer playing its pattern LSB first (caught by logic_bench), and the POR
+inverter's pMOS well tapped to VWELL in the layout (caught by LVS in pudex_csa).
 
 The crossings of supply, temperature and passive corners that the sign-off corners do not pair
 are in `doc/crossings.md`, with overload recovery and start-up from other supply ramps. At five
-of them the peaking time leaves its window by up to 3.9 ns, which is listed as open: those
-crossings spread the shaper's time constants by more than the window allows, with no trim.
-
-ENC is within the design's aim of 300 e- at every corner, and `signoff/pending` gives the reason
-for every open item. The planted faults (the
-shaper amplifier's Miller capacitor returned to VSS, caught by pm_diff, and the POR inverter's
-pMOS well tapped to VWELL in the layout, caught by LVS) are caught in their configurations.
+of them the peaking time leaves its window by up to 3.0 ns, the least that any centring of the
+untrimmed shaper can leave; that case is the one row of `signoff/pending`.
 
 ![Slow and fast pulses for 10 to 70 fC at the typical corner](doc/datasheet/pulses.png)
 

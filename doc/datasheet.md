@@ -94,6 +94,43 @@ simulate the CSA from its Magic extraction with C-only parasitics; the other blo
 schematics with estimated wire loads.
 
 <!-- electrical table: written by pudex/datasheet.py, do not edit -->
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | From |
+|---|---|---|---|---|---|---|---|
+| Slow-path peak, 40 fC detector pulse, typical | tt | 203 | 203 | 203 | at least 180, at most 220 | mV | extracted CSA |
+| Slow-path peak, 40 fC detector pulse | tt, slow, fast | 183 | 203 | 221 | at least 160, at most 240 | mV | extracted CSA |
+| Slow-path integral nonlinearity, 10 to 70 fC | tt, slow, fast | 0.141 | 0.178 | 0.298 | at most 2 | %FS | extracted CSA |
+| Slow-path ENC, 2 pF detector, from .noise | tt, slow, fast | 276 | 280 | 291 | at most 400 | e- rms | extracted CSA |
+| Slow-path peaking time from 1% of peak | tt, slow, fast | 323 | 394 | 475 | at least 320, at most 480 | ns | extracted CSA |
+| Undershoot after a 40 fC pulse | tt, slow, fast | 0.519 | 0.555 | 0.576 | at most 2 | % of peak | extracted CSA |
+| Undershoot after a 40 fC pulse, mismatch samples | 10 mismatch samples at tt | 0.459 |  | 0.562 | at most 2 | % of peak | extracted CSA |
+| 10 mV peak supply sine, 100 kHz to 5 MHz, referred to the input | tt, slow, fast | 0.274 | 0.285 | 0.350 | at most 1 | fC | extracted CSA |
+| Injection peak against a detector pulse of equal nominal charge | tt, slow, fast | 0.0870 | 0.0870 | 0.495 | at most 3 | % | extracted CSA |
+| Injection peak against a detector pulse of equal nominal charge, mismatch samples | 10 mismatch samples at tt | 0.102 |  | 0.399 | at most 3 | % | extracted CSA |
+| Channel power at 1.2 V, 27 C | tt | 2.54 | 2.54 | 2.54 | at most 3 | mW | extracted CSA |
+| Slow-path ENC, stretch | tt, slow, fast | 276 | 280 | 291 | at most 250 | e- rms | extracted CSA |
+| Fast-path peaking time, stretch | tt, slow, fast | 25.8 | 31.1 | 38.1 | at least 22, at most 40 | ns | extracted CSA |
+| Charge amplifier loop phase margin | tt, slow, fast | 84.0 | 84.8 | 86.7 | at least 45 | deg | extracted CSA |
+| nMOS cascode booster loop phase margin | tt, slow, fast | 66.7 | 68.4 | 71.4 | at least 45 | deg | extracted CSA |
+| pMOS cascode booster loop phase margin | tt, slow, fast | 96.7 | 96.9 | 97.1 | at least 45 | deg | extracted CSA |
+| Differentiator amplifier loop phase margin | tt, slow, fast | 60.6 | 65.9 | 69.0 | at least 45 | deg | extracted CSA |
+| First bridged-T section loop phase margin | tt, slow, fast | 62.7 | 63.9 | 66.9 | at least 45 | deg | extracted CSA |
+| Second bridged-T section loop phase margin | tt, slow, fast | 70.2 | 71.4 | 74.0 | at least 45 | deg | extracted CSA |
+| Fast shaper loop phase margin | tt, slow, fast | 84.6 | 85.2 | 87.0 | at least 45 | deg | extracted CSA |
+| Bias currents within 5% of final after the supply ramp | tt, slow, fast | 22.1 | 28.2 | 35.9 | at most 50 | us | extracted CSA |
+| Charge amplifier inner nodes within 10 mV of final after the supply ramp | tt, slow, fast | 75.8 | 120 | 219 | at most 1000 | us | extracted CSA |
+| Model against transistors, slow-path peak at 40 fC | tt, slow, fast | 0.290 | 0.290 | 1.66 | at most 5 | % | model against the extracted CSA |
+| Sequencer bench against its reference model, failed checks | tt | 0 | 0 | 0 | at most 0 |  | RTL in Icarus |
+| Sequencer outputs unknown after reset, Icarus | tt | 0 | 0 | 0 | at most 0 |  | RTL in Icarus |
+| Sequencer routed by the kit's flow, DRC and routing violations | tt | 0 | 0 | 0 | at most 0 |  | OpenROAD flow |
+| Sequencer worst setup slack, slow and fast corners, 5% derate | tt | 67.3 | 67.3 | 67.3 | at least 0 | ns | OpenROAD flow |
+| Sequencer worst hold slack, slow and fast corners, 5% derate | tt | 0.110 | 0.110 | 0.110 | at least 0 | ns | OpenROAD flow |
+| nMOS cascode booster, in-band loop gain | tt, slow, fast | 27.9 | 30.1 | 30.7 | at least 15 | dB | extracted CSA |
+| pMOS cascode booster, in-band loop gain | tt, slow, fast | 17.3 | 17.4 | 17.4 | at least 15 | dB | extracted CSA |
+| nMOS cascode booster, low-frequency corner of the quasi-floating gate | tt, slow, fast | 1596 | 2256 | 2906 | at least 500, at most 5000 | Hz | extracted CSA |
+| pMOS cascode booster, low-frequency corner of the quasi-floating gate | tt, slow, fast | 702 | 1139 | 2760 | at least 500, at most 5000 | Hz | extracted CSA |
+| R_F of M_F at the operating point, which sets its noise | tt, slow, fast | 37.2 | 87.9 | 234 | at least 24 | MOhm | extracted CSA |
+
+Figures from the CI run of commit 09f5750.
 <!-- end of electrical table -->
 
 ### Model
@@ -108,6 +145,20 @@ then the whole channel on transistors at 40 fC, and compares the two slow-path p
 model_agreement above).
 
 <!-- model table: written by pudex/datasheet.py, do not edit -->
+| Figure | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| Slow-path peak at 40 fC, transistors | 203 | 183 | 221 | mV |
+| Slow-path peak at 40 fC, model | 202 | 180 | 222 | mV |
+| Model against transistors | 0.290 | 1.66 | 0.566 | % |
+| Slow-path gain | 5.05 | 4.51 | 5.55 | mV/fC |
+| Slow-path peaking time from 1% of peak | 402 | 486 | 329 | ns |
+| Undershoot after 40 fC | 0.500 | 0.511 | 0.514 | % of peak |
+| ENC, 2 pF detector | 285 | 278 | 299 | e- rms |
+| Integral nonlinearity, 10 to 70 fC | 0.176 | 0.272 | 0.124 | %FS |
+| 10 mV supply sine, 100 kHz to 5 MHz, referred to the input | 0.283 | 0.270 | 0.351 | fC |
+| Fast-path peaking time | 29.9 | 36.4 | 24.7 | ns |
+
+Figures from the model bench in the CI run of commit 09f5750; the transistor peak is its run of the whole channel.
 <!-- end of model table -->
 
 ## Typical curves

@@ -446,7 +446,8 @@ PARK high, as the reset state and POR give on the chip.
 to 1 when a circuit holds XSPICE devices, and a 10 MHz analog clock with 0.5 ns edges cut every
 step to about 60 ps. The bench sets `xtrtol=7`, as every other bench runs, and the clock is a
 digital oscillator, since the sequencer is the only load of TM_CLK. A run now takes 8 s, and a
-corner with its 9 runs 76 s at tt.
+corner with its 9 runs 76 s at tt. In the CI run of commit 09f5750 the worst injection error was 0.087,
+0.50 and 0.29 % at tt, slow and fast, and 0.40 % over the 10 samples at tt.
 
 **ngspice rejects steps after the sequencer has run ahead.** Around the second injection Icarus
 prints "time reversal" when ngspice goes back by a few nanoseconds after a rejected step. The

@@ -36,7 +36,8 @@ at 10 ns and take about 1 % off the area of the pulse.
 ## Agreement with the transistors
 
 From `signoff sim signoff/pudex.toml model --corner tt,slow,fast -j 1` on the working tree of
-commit 15ac4b7 with the model's changes, extracted CSA. The limit is the specification's 5 %.
+commit 15ac4b7 with the model changes that commit 09f5750 holds, extracted CSA. The limit is the
+specification's 5 %.
 
 | Corner | Transistors, mV | Model, mV | Error | Model t_peak, ns | Model ENC, e- | Model PSR, fC |
 |---|---|---|---|---|---|---|
@@ -44,10 +45,9 @@ commit 15ac4b7 with the model's changes, extracted CSA. The limit is the specifi
 | slow | 183.30 | 180.25 | 1.66 % | 486.0 | 278.3 | 0.27 |
 | fast | 220.87 | 222.12 | 0.57 % | 328.7 | 298.5 | 0.35 |
 
-Each corner takes 38 to 47 s on one core. The pulse and noise benches, when last run with the
-extracted CSA (not again for these records), gave 394.9, 475.6 and 323.4 ns of
-peaking time and 279.6, 275.8 and 291.2 e- of ENC, so the model runs about 2 % long in peaking time
-and within 3 % in ENC.
+Each corner takes 38 to 47 s on one core. The pulse and noise benches of the CI run of commit
+09f5750 gave 394.2, 474.7 and 322.8 ns of peaking time and 279.7, 275.8 and 291.2 e- of ENC at
+tt, slow and fast, so the model runs about 2 % long in peaking time and within 3 % in ENC.
 
 The model's integral nonlinearity over 10 to 70 fC follows the linearity bench (`signoff sim
 signoff/pudex.toml linearity --samples 0` at each corner, same working tree) within 15 %:
