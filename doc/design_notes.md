@@ -239,7 +239,7 @@ start-up bench took 4.4 minutes a corner for 2 ms at steps of 0.05 us. It now en
 the supply ramp: from 1.2 to 2 ms the CSA nodes of that run moved by 1.4 mV at most and no settling
 time by more than 0.4 us, and a tt run gave 120.3 us where the 2 ms run gave 120.6 us. The model
 fault moved from the pulse bench to the channel bench, which sees it at every corner in a fifth of
-the time.
+the time. The clean-clone run of commit 09f5750 then took 27.0 minutes.
 
 ## Slow shaper
 
