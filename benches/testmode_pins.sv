@@ -1,7 +1,4 @@
-// Sequencer as the test-mode bench sees it, with park taken inverted.
-// d_cosim holds every output at 0 until Icarus runs, which is after the operating point. With
-// park inverted here and inverted back in the bench's bridge, the operating point has the top
-// plates on VPARK, as POR and the reset state give on the chip.
+// Sequencer as the test-mode bench sees it, with park taken inverted
 
 `timescale 1ns / 1ps
 
@@ -22,6 +19,9 @@ module testmode_pins (
         .clk, .rst_n, .sdi, .load, .fire, .busy, .park, .inj
     );
 
+    // d_cosim holds every output at 0 until Icarus runs, which is after the operating point.
+    // Inverted here and again in the bench's bridge, park is high at the operating point, as
+    // the reset state and POR make it on the chip.
     assign park_n = ~park;
 
 endmodule
