@@ -70,17 +70,6 @@ def _series(values, where, length=None):
     return array
 
 
-def _frequency_table(record, name):
-    """A table of the record with its frequencies, which must rise from above zero."""
-    table = record.get(name)
-    if not isinstance(table, dict):
-        raise ModelError(f"parameter record has no {name}")
-    frequency = _series(table.get("frequency"), f"{name}.frequency")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise ModelError(f"{name}.frequency must rise from above zero")
-    return table, frequency
-
-
 def check_record(record):
     """Every parameter the model reads, present, finite and of the right sign. Returns the record."""
     if not isinstance(record, dict):
@@ -120,11 +109,21 @@ def check_record(record):
         length = _series(terms[0], f"dynamic.{stage}.terms").size
         for term in terms[1:]:
             _series(term, f"dynamic.{stage}.terms", length)
-    tables, frequency = _frequency_table(record, "noise_tables")
+    tables = record.get("noise_tables")
+    if not isinstance(tables, dict):
+        raise ModelError("parameter record has no noise_tables")
+    frequency = _series(tables.get("frequency"), "noise_tables.frequency")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ModelError("noise_tables.frequency must rise from above zero")
     for name in NOISE_TABLES:
         if np.any(_series(tables.get(name), f"noise_tables.{name}", frequency.size) < 0):
             raise ModelError(f"noise_tables.{name} holds a negative density")
-    supply, frequency = _frequency_table(record, "supply")
+    supply = record.get("supply")
+    if not isinstance(supply, dict):
+        raise ModelError("parameter record has no supply")
+    frequency = _series(supply.get("frequency"), "supply.frequency")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ModelError("supply.frequency must rise from above zero")
     for node in SUPPLY_NODES:
         for part in ("real", "imag"):
             _series(supply.get(f"{node}_{part}"), f"supply.{node}_{part}", frequency.size)

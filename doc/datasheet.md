@@ -5,7 +5,7 @@ rppd resistors and cap_cmim capacitors. It runs from a single 1.2 V supply that 
 pixel counters and serialisers of the imaging chip. A charge amplifier (CSA) with a telescopic
 core, gain-boosted by quasi-floating-gate amplifiers, turns the detector charge into a step of
 2 mV/fC. The slow path cancels the CSA's decay, differentiates the step and shapes it into a
-fourth-order complex-pole semi-Gaussian pulse of 395 ns peaking time and 5.0 mV/fC for amplitude
+fourth-order complex-pole semi-Gaussian pulse of 394 ns peaking time and 5.0 mV/fC for amplitude
 measurement. The fast path shapes the same step into a CR-RC pulse of about 30 ns for timing. A
 test mode injects known charges through eight on-chip capacitors, played by a small sequencer
 from an 8-bit pattern, so that a production tester can check the gain of every die.
@@ -40,7 +40,7 @@ and which run made it.
 |---|---|
 | csa | nMOS input M1 (about 1 mA), nMOS and pMOS cascodes each regulated by a QFG booster, cascoded current splitter, C_F = 500 fF, pMOS feedback M_F (R_F 37 to 234 MOhm over the corners) |
 | pzc | 16 copies of C_F and of M_F, gates on VFB, which cancel the CSA's decay |
-| slow_shaper | differentiator (R_0 C_0) and two bridged-T sections, each around a folded-cascode shaper_amp, then an RC output filter; tau_n = 243.7 ns |
+| slow_shaper | differentiator (R_0 C_0) and two bridged-T sections, each around a folded-cascode shaper_amp, then an RC output filter; tau_n = 243.2 ns |
 | fast_shaper | CR-RC of tau = 23 ns around fast_amp, fed from CSA_OUT |
 | bias | constant-gm reference with start-up, cascoded mirrors, replica legs for VIN_REF, VPARK, VFB, VREF2 and VWELL, and the power-on pulse POR |
 | inject | eight inject_unit cells, each a 100 fF cap_cmim with its top-plate switch (IN or VPARK) and bottom-plate switch (VINJL or VINJH) |
