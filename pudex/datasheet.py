@@ -51,7 +51,7 @@ def read_values(path):
                 value = float(row["value"])
             except (KeyError, TypeError, ValueError):
                 raise MeasureError(f"{path}: unreadable row {row}") from None
-            values.setdefault(row["row"], []).append((row["where"], value, row["netlist"]))
+            values.setdefault(row["row"], []).append((row["where"], value))
     return values
 
 
@@ -111,15 +111,15 @@ def table(config, values, run, spec):
         if not measured:
             lines.append(f"| {about} | not measured | | | | {limit(row)} | {row.get('unit', '')} | |")
             continue
-        numbers = [value for _, value, _ in measured]
-        typical = next((value for where, value, _ in measured if where == "tt"), None)
+        numbers = [value for _, value in measured]
+        typical = next((value for where, value in measured if where == "tt"), None)
         if "samples" in row:
             conditions = f"{row['samples']} mismatch samples at tt"
             typical = None
         elif row.get("corners"):
             conditions = ", ".join(row["corners"])
         else:
-            conditions = ", ".join(where for where, _, _ in measured)
+            conditions = ", ".join(where for where, _ in measured)
         lines.append(f"| {about} | {conditions} | {number(min(numbers))} | {number(typical)} | "
                      f"{number(max(numbers))} | {limit(row)} | {row.get('unit', '')} | "
                      f"{source(spec, row['figure'])} |")

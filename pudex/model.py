@@ -70,6 +70,17 @@ def _series(values, where, length=None):
     return array
 
 
+def _frequency_table(record, name):
+    """A table of the record with its frequencies, which must rise from above zero."""
+    table = record.get(name)
+    if not isinstance(table, dict):
+        raise ModelError(f"parameter record has no {name}")
+    frequency = _series(table.get("frequency"), f"{name}.frequency")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ModelError(f"{name}.frequency must rise from above zero")
+    return table, frequency
+
+
 def check_record(record):
     """Every parameter the model reads, present, finite and of the right sign. Returns the record."""
     if not isinstance(record, dict):
@@ -109,21 +120,11 @@ def check_record(record):
         length = _series(terms[0], f"dynamic.{stage}.terms").size
         for term in terms[1:]:
             _series(term, f"dynamic.{stage}.terms", length)
-    tables = record.get("noise_tables")
-    if not isinstance(tables, dict):
-        raise ModelError("parameter record has no noise_tables")
-    frequency = _series(tables.get("frequency"), "noise_tables.frequency")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise ModelError("noise_tables.frequency must rise from above zero")
+    tables, frequency = _frequency_table(record, "noise_tables")
     for name in NOISE_TABLES:
         if np.any(_series(tables.get(name), f"noise_tables.{name}", frequency.size) < 0):
             raise ModelError(f"noise_tables.{name} holds a negative density")
-    supply = record.get("supply")
-    if not isinstance(supply, dict):
-        raise ModelError("parameter record has no supply")
-    frequency = _series(supply.get("frequency"), "supply.frequency")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise ModelError("supply.frequency must rise from above zero")
+    supply, frequency = _frequency_table(record, "supply")
     for node in SUPPLY_NODES:
         for part in ("real", "imag"):
             _series(supply.get(f"{node}_{part}"), f"supply.{node}_{part}", frequency.size)
@@ -144,6 +145,14 @@ def read_record(path):
 def write_record(record, path):
     check_record(record)
     Path(path).write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+
+
+def log_interp(frequency, table_frequency, values):
+    """values, real or complex, at frequency, interpolated over the log of the table's frequency."""
+    at, table = np.log(frequency), np.log(table_frequency)
+    if np.iscomplexobj(values):
+        return np.interp(at, table, np.real(values)) + 1j * np.interp(at, table, np.imag(values))
+    return np.interp(at, table, values)
 
 
 # amplifiers and stages
@@ -285,7 +294,7 @@ class Channel:
         table_frequency = np.array(tables["frequency"])
         power = np.abs(transfers["in"]) ** 2 * self.input_noise(frequency)
         for name in NOISE_TABLES:
-            density = np.interp(np.log(frequency), np.log(table_frequency), np.array(tables[name]))
+            density = log_interp(frequency, table_frequency, np.array(tables[name]))
             power = power + np.abs(transfers[name]) ** 2 * density ** 2
         return np.sqrt(power)
 
@@ -298,9 +307,8 @@ class Channel:
         s = 2j * math.pi * frequency
 
         def own(node):
-            real = np.interp(np.log(frequency), np.log(table_frequency), np.array(supply[f"{node}_real"]))
-            imag = np.interp(np.log(frequency), np.log(table_frequency), np.array(supply[f"{node}_imag"]))
-            return real + 1j * imag
+            values = np.array(supply[f"{node}_real"]) + 1j * np.array(supply[f"{node}_imag"])
+            return log_interp(frequency, table_frequency, values)
 
         output_filter = self.output_filter(s)
         after = {

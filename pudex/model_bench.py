@@ -313,13 +313,11 @@ def measure_table(path):
 def at_frequency(frequency, values, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise BenchError(f"{at:g} Hz lies outside the sweep")
-    log = np.log(frequency)
-    return np.interp(math.log(at), log, np.real(values)) + 1j * np.interp(math.log(at), log, np.imag(values))
+    return on_grid(frequency, values, at)
 
 
 def on_grid(frequency, values, grid):
-    log = np.log(frequency)
-    return np.interp(np.log(grid), log, np.real(values)) + 1j * np.interp(np.log(grid), log, np.imag(values))
+    return model.log_interp(grid, frequency, np.asarray(values, complex))
 
 
 def fit_amplifier(frequency, loop_gain, beta):
