@@ -15,8 +15,8 @@ schematics of the leaf cells.
 
 ## Results
 
-The figures come from `make test` (through `.ci/run`) on a clean clone of commit 09f5750, which
-ran `signoff run` on signoff/pudex.toml and signoff/pudex_csa.toml in 27.0 minutes on two cores.
+The figures come from `make test` (through `.ci/run`) on a clean clone of commit 183d000, which
+ran `signoff run` on signoff/pudex.toml and signoff/pudex_csa.toml in 26.2 minutes on two cores.
 Both ended SIGNOFF PASS, and every planted fault was caught. Every transistor bench simulates the
 drawn CSA from its C-only extraction (parallel fingers merged, see `make extract`); bias, pzc,
 the shaper and fast amplifiers and the injection units are schematics with estimated wire loads.

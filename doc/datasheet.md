@@ -130,7 +130,7 @@ schematics with estimated wire loads.
 | pMOS cascode booster, low-frequency corner of the quasi-floating gate | tt, slow, fast | 702 | 1139 | 2760 | at least 500, at most 5000 | Hz | extracted CSA |
 | R_F of M_F at the operating point, which sets its noise | tt, slow, fast | 37.2 | 87.9 | 234 | at least 24 | MOhm | extracted CSA |
 
-Figures from the CI run of commit 09f5750.
+Figures from the CI run of commit 183d000.
 <!-- end of electrical table -->
 
 ### Model
@@ -158,7 +158,7 @@ model_agreement above).
 | 10 mV supply sine, 100 kHz to 5 MHz, referred to the input | 0.283 | 0.270 | 0.351 | fC |
 | Fast-path peaking time | 29.9 | 36.4 | 24.7 | ns |
 
-Figures from the model bench in the CI run of commit 09f5750; the transistor peak is its run of the whole channel.
+Figures from the model bench in the CI run of commit 183d000; the transistor peak is its run of the whole channel.
 <!-- end of model table -->
 
 ## Typical curves
