@@ -18,7 +18,7 @@ itest 0 in dc 0 ac 1
 optran 1 0 1 50n 300u 20u
 set wr_singlescale
 set wr_vecnames
-noise v(slow_out) itest dec 20 100 100meg
+noise v(slow_out) itest dec 20 1 100meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
 

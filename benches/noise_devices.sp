@@ -19,7 +19,7 @@ optran 1 0 1 50n 300u 20u
 set wr_singlescale
 set wr_vecnames
 * one summary over the whole band gives each device its integrated output noise
-noise v(slow_out) itest dec 20 100 100meg 1
+noise v(slow_out) itest dec 20 1 100meg 1
 setplot noise2
 print all > devices.txt
 

@@ -154,6 +154,27 @@ def enc_electrons(frequency, density, volts_per_coulomb):
     return float(math.sqrt(variance) / (volts_per_coulomb * ELECTRON))
 
 
+def enc_split(frequency, density, volts_per_coulomb, split):
+    """ENC in electrons, the share of the noise power below split in %, and ENC above split.
+
+    The density at split is interpolated on log axes, so the two bands add to the whole.
+    """
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    total = enc_electrons(frequency, density, volts_per_coulomb)
+    if not frequency[0] < split < frequency[-1]:
+        raise MeasureError(f"{split:g} Hz lies outside the noise spectrum")
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise MeasureError("noise spectrum needs positive frequencies and densities")
+    at_split = math.exp(np.interp(math.log(split), np.log(frequency), np.log(density)))
+    low = frequency < split
+    low_variance = np.trapezoid(np.append(density[low], at_split) ** 2, np.append(frequency[low], split))
+    high_variance = np.trapezoid(np.insert(density[~low], 0, at_split) ** 2, np.insert(frequency[~low], 0, split))
+    share = low_variance / (low_variance + high_variance) * 100
+    above = math.sqrt(high_variance) / (volts_per_coulomb * ELECTRON)
+    return total, float(share), float(above)
+
+
 
 def read_summary(path):
     """Lines "name = value" of an ngspice print, such as the noise2 plot of a noise summary."""

@@ -19,6 +19,18 @@ OVERLOAD_TOLERANCE = 1e-3
 OVERLOAD_STAGES = ("csa", "diff", "bt1", "slow", "fast")
 FEEDBACK_RESISTANCE_AT = 10.0
 FEEDBACK_CAPACITANCE_AT = 100e3
+NOISE_SPLIT = 1e3
+
+# instance paths inside the channel by block group, for the noise by device
+NOISE_GROUPS = {
+    "csa": ("xcsa", "xcsa_filter"),
+    "pzc_differentiator_network": ("xpzc", "xslow.xdiff_net"),
+    "shaper_amplifiers": ("xslow.xdiff_amp", "xslow.xbt1_amp", "xslow.xbt2_amp"),
+    "shaper_resistors_output_filter": ("xslow.xbt1_net", "xslow.xbt2_net", "xslow.xfilter"),
+    "bias_references": ("xbias", "xslow.xref_filter", "xslow.xbt2_ref"),
+    "injection": ("xinject",),
+    "fast_path": ("xfast",),
+}
 
 
 def extracted(folder, cell="csa"):
@@ -126,20 +138,39 @@ def noise(folder):
     table, path = load(folder, "noise.txt")
     frequency = column(table, "frequency", path)
     density = np.abs(column(table, "onoise_spectrum", path))
+    enc, low_pct, above = measure.enc_split(frequency, density, gain_v_per_c(folder), NOISE_SPLIT)
     # ENC counts only on the extracted amplifier, so a schematic run prints it under another name
     name = "enc_e" if extracted(folder) else "enc_schematic_e"
-    return {name: measure.enc_electrons(frequency, density, gain_v_per_c(folder))}
+    return {name: enc, "enc_low_pct": low_pct, name.replace("enc", "enc_above_1k"): above}
+
+
+def noise_group(path):
+    """The block group of a device path such as xslow.xbt1_amp.xmn1, or "bench" outside the channel."""
+    if not path.startswith("xtb.xdut."):
+        return "bench"
+    inside = path.removeprefix("xtb.xdut.")
+    for group, prefixes in NOISE_GROUPS.items():
+        if any(inside == prefix or inside.startswith(prefix + ".") for prefix in prefixes):
+            return group
+    raise MeasureError(f"device {path} belongs to no noise group")
 
 
 def noise_devices(folder):
-    """ENC of each device, largest first, with its share of the total in quadrature."""
+    """ENC of each group of blocks and of each device, largest first, each in quadrature."""
     summary = measure.read_summary(Path(folder) / "devices.txt")
     devices = measure.device_noise(summary)
     scale = 1 / (gain_v_per_c(folder) * measure.ELECTRON)
+    groups = dict.fromkeys(list(NOISE_GROUPS) + ["bench"], 0.0)
+    by_device = {}
+    for name, value in devices.items():
+        # n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos is xtb.xdut.xcsa.xm5
+        path = name.removeprefix("n.").rsplit(".", 1)[0]
+        groups[noise_group(path)] += value ** 2
+        by_device[path.removeprefix("xtb.xdut.")] = value
     figures = {"enc_total_e": summary["onoise_total"] * scale}
-    for name, value in sorted(devices.items(), key=lambda item: -item[1]):
-        # n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos is printed as xcsa.xm5
-        path = name.removeprefix("n.").removeprefix("xtb.xdut.").rsplit(".", 1)[0]
+    for group, power in groups.items():
+        figures[f"enc_group_{group}_e"] = math.sqrt(power) * scale
+    for path, value in sorted(by_device.items(), key=lambda item: -item[1]):
         figures[f"enc_{path}_e"] = value * scale
     return figures
 

@@ -105,6 +105,37 @@ def test_enc_of_white_noise():
     assert measure.enc_electrons(frequency, density, 5e12) == pytest.approx(10e-6 / 5e12 / 1.602176634e-19, rel=1e-9)
 
 
+def test_enc_split_of_white_noise_at_a_tenth_of_the_band():
+    frequency = np.linspace(1, 1e4 + 1, 1001)
+    density = np.full_like(frequency, 10e-9)
+    total, low_pct, above = measure.enc_split(frequency, density, 5e12, 1e3 + 1)
+    assert low_pct == pytest.approx(10, rel=1e-6)
+    assert above == pytest.approx(total * math.sqrt(0.9), rel=1e-6)
+
+
+def test_enc_split_puts_a_low_spectrum_below_and_a_high_one_above():
+    frequency = np.logspace(0, 6, 121)
+    low = np.where(frequency < 100, 10e-9, 1e-15)
+    high = np.where(frequency > 1e4, 10e-9, 1e-15)
+    assert measure.enc_split(frequency, low, 5e12, 1e3)[1] > 99.99
+    assert measure.enc_split(frequency, high, 5e12, 1e3)[1] < 0.01
+
+
+@pytest.mark.parametrize("split", [0.5, 2e6])
+def test_enc_split_outside_the_spectrum_is_an_error(split):
+    frequency = np.logspace(0, 6, 121)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.enc_split(frequency, np.full_like(frequency, 1e-8), 5e12, split)
+
+
+def test_enc_split_refuses_a_zero_density():
+    frequency = np.logspace(0, 6, 121)
+    density = np.full_like(frequency, 1e-8)
+    density[3] = 0
+    with pytest.raises(MeasureError, match="positive"):
+        measure.enc_split(frequency, density, 5e12, 1e3)
+
+
 def test_enc_halves_with_double_gain():
     frequency = np.linspace(0, 1e6, 101)
     density = np.full_like(frequency, 10e-9)

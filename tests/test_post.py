@@ -86,10 +86,26 @@ EXTRACTED_CSA = SCHEMATIC_CSA.replace("XCF", "C0 IN VSS 3.2f\nXCF")
 def test_noise_of_white_density(tmp_path, netlist, name):
     (tmp_path / "cells.spice").write_text(netlist)
     pulse_file(tmp_path / "pulse.txt")
-    frequency = np.linspace(1e3, 1e7 + 1e3, 1001)
+    frequency = np.linspace(1, 1e7 + 1, 1001)
     write(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)})
     enc = 100e-9 * math.sqrt(1e7) / 5e12 / 1.602176634e-19
-    assert post.noise(tmp_path) == {name: pytest.approx(enc, rel=2e-3)}
+    figures = post.noise(tmp_path)
+    assert figures[name] == pytest.approx(enc, rel=2e-3)
+    # 999 Hz of the 10 MHz lie below 1 kHz
+    assert figures["enc_low_pct"] == pytest.approx(999 / 1e7 * 100, rel=1e-3)
+    assert figures[name.replace("enc", "enc_above_1k")] == pytest.approx(enc * math.sqrt(1 - 999 / 1e7), rel=2e-3)
+
+
+def test_noise_of_a_low_frequency_spectrum(tmp_path):
+    (tmp_path / "cells.spice").write_text(EXTRACTED_CSA)
+    pulse_file(tmp_path / "pulse.txt")
+    frequency = np.logspace(0, 8, 161)
+    # 1/f power up to 1 kHz, then nothing: every decade below carries a third
+    density = np.where(frequency <= 1e3, 100e-9 / np.sqrt(frequency), 1e-15)
+    write(tmp_path / "noise.txt", {"frequency": frequency, "onoise_spectrum": density})
+    figures = post.noise(tmp_path)
+    assert figures["enc_low_pct"] > 98
+    assert figures["enc_above_1k_e"] == pytest.approx(figures["enc_e"] * math.sqrt(1 - figures["enc_low_pct"] / 100), rel=1e-6)
 
 
 def test_a_missing_cell_netlist_is_an_error(tmp_path):
@@ -312,8 +328,8 @@ SUMMARY = """onoise_total = 5.0e-04
 onoise_total_n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos = 4.0e-04
 onoise_total_n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos_flicker = 3.9e-04
 onoise_total_n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos_idid = 0.8e-04
-onoise_total_n.xtb.xdut.xslow.xr0.nr1 = 3.0e-04
-onoise_total_n.xtb.xdut.xslow.xr0.nr1_body thermal noise = 3.0e-04
+onoise_total_n.xtb.xdut.xslow.xdiff_net.xr0.nr1 = 3.0e-04
+onoise_total_n.xtb.xdut.xslow.xdiff_net.xr0.nr1_body thermal noise = 3.0e-04
 inoise_total = 1.0e-06
 """
 
@@ -325,8 +341,36 @@ def test_noise_by_device_in_electrons(tmp_path):
     per_electron = 5e12 * 1.602176634e-19
     assert figures["enc_total_e"] == pytest.approx(5e-4 / per_electron, rel=2e-3)
     assert figures["enc_xcsa.xm5_e"] == pytest.approx(4e-4 / per_electron, rel=2e-3)
-    assert figures["enc_xslow.xr0_e"] == pytest.approx(3e-4 / per_electron, rel=2e-3)
-    assert list(figures)[1:] == ["enc_xcsa.xm5_e", "enc_xslow.xr0_e"]
+    assert figures["enc_xslow.xdiff_net.xr0_e"] == pytest.approx(3e-4 / per_electron, rel=2e-3)
+    assert figures["enc_group_csa_e"] == pytest.approx(4e-4 / per_electron, rel=2e-3)
+    assert figures["enc_group_pzc_differentiator_network_e"] == pytest.approx(3e-4 / per_electron, rel=2e-3)
+    assert figures["enc_group_shaper_amplifiers_e"] == 0
+    assert devices_in_order(figures) == ["enc_xcsa.xm5_e", "enc_xslow.xdiff_net.xr0_e"]
+
+
+def devices_in_order(figures):
+    return [name for name in figures if name != "enc_total_e" and not name.startswith("enc_group_")]
+
+
+def test_noise_groups_add_in_power(tmp_path):
+    pulse_file(tmp_path / "pulse.txt")
+    both = SUMMARY.replace("xslow.xdiff_net.xr0", "xcsa_filter.xrf1")
+    (tmp_path / "devices.txt").write_text(both)
+    figures = post.noise_devices(tmp_path)
+    assert figures["enc_group_csa_e"] == pytest.approx(5e-4 / (5e12 * 1.602176634e-19), rel=2e-3)
+
+
+def test_a_device_outside_every_noise_group_is_an_error(tmp_path):
+    pulse_file(tmp_path / "pulse.txt")
+    (tmp_path / "devices.txt").write_text(SUMMARY.replace("xslow.xdiff_net.xr0", "xslow.xstray.xr0"))
+    with pytest.raises(post.MeasureError, match="no noise group"):
+        post.noise_devices(tmp_path)
+
+
+def test_bench_devices_form_their_own_group():
+    assert post.noise_group("rsupply") == "bench"
+    assert post.noise_group("xtb.xdut.xslow.xbt2_amp.xmn1") == "shaper_amplifiers"
+    assert post.noise_group("xtb.xdut.xcsa_filter.xrf2") == "csa"
 
 
 def test_noise_by_device_ranks_in_either_order(tmp_path):
@@ -334,7 +378,7 @@ def test_noise_by_device_ranks_in_either_order(tmp_path):
     swapped = SUMMARY.replace("xm5.nsg13_lv_nmos = 4.0e-04", "xm5.nsg13_lv_nmos = 3.0e-04")
     swapped = swapped.replace("xr0.nr1 = 3.0e-04", "xr0.nr1 = 4.0e-04")
     (tmp_path / "devices.txt").write_text(swapped)
-    assert list(post.noise_devices(tmp_path))[1:] == ["enc_xslow.xr0_e", "enc_xcsa.xm5_e"]
+    assert devices_in_order(post.noise_devices(tmp_path)) == ["enc_xslow.xdiff_net.xr0_e", "enc_xcsa.xm5_e"]
 
 
 def test_noise_by_device_must_add_up(tmp_path):
