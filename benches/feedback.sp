@@ -13,7 +13,7 @@ vsense IN FB 0
 
 * channel loads
 xpz OUT PZ VFB VWELL VSS pzc
-xslow VDD VSS PZ VIN_REF VREF2 IB_DIFF IB_BT1 IB_BT2 SLOW_OUT slow_shaper
+xslow VDD VSS PZ VIN_REF POR IB_DIFF IB_BT1 IB_BT2 SLOW_OUT slow_shaper
 xfast VDD VSS OUT VIN_REF IB_FAST FAST_OUT fast_shaper
 cslow SLOW_OUT VSS 1p
 cfast FAST_OUT VSS 0.2p

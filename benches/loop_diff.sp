@@ -15,15 +15,15 @@ xfast VDD VSS CSA_OUT VIN_REF IB_FAST FAST_OUT fast_shaper
 cfast FAST_OUT VSS 0.2p
 
 * differentiator, broken between its network and the amplifier input
-xdiff_amp VDD VSS VIN_REF PZ_AMP DIFF IB_DIFF shaper_amp
+xdiff_amp VDD VSS REFS PZ_AMP DIFF IB_DIFF shaper_amp
 xdiff_net PZ DIFF VSS diff_network
 vbreak PZ_AMP PZ dc 0 ac 1
 ibreak 0 PZ_AMP dc 0 ac 0
 
 * bt1 and bt2 as load
-xbt1_amp VDD VSS VIN_REF VG1 BT1 IB_BT1 shaper_amp
+xbt1_amp VDD VSS REFS VG1 BT1 IB_BT1 shaper_amp
 xbt1_net DIFF VG1 BT1 VSS bt1_network
-xbt2_ref VIN_REF VREF2 REF2 VSS bt2_reference
+xref VDD VSS VIN_REF POR REFS REF2 slow_reference
 xbt2_amp VDD VSS REF2 VG2 BT2 IB_BT2 shaper_amp
 xbt2_net BT1 VG2 BT2 VSS bt2_network
 

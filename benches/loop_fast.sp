@@ -10,7 +10,7 @@ cdet IN VSS 2p
 
 * slow path as the other load on CSA_OUT
 xpzc CSA_OUT PZ VFB VWELL VSS pzc
-xslow VDD VSS PZ VIN_REF VREF2 IB_DIFF IB_BT1 IB_BT2 SLOW_OUT slow_shaper
+xslow VDD VSS PZ VIN_REF POR IB_DIFF IB_BT1 IB_BT2 SLOW_OUT slow_shaper
 cslow SLOW_OUT VSS 1p
 
 * fast shaper, amplifier and network placed apart

@@ -15,17 +15,17 @@ xfast VDD VSS CSA_OUT VIN_REF IB_FAST FAST_OUT fast_shaper
 cfast FAST_OUT VSS 0.2p
 
 * differentiator
-xdiff_amp VDD VSS VIN_REF PZ DIFF IB_DIFF shaper_amp
+xdiff_amp VDD VSS REFS PZ DIFF IB_DIFF shaper_amp
 xdiff_net PZ DIFF VSS diff_network
 
 * bt1, broken between its network and the amplifier input
-xbt1_amp VDD VSS VIN_REF VG1_AMP BT1 IB_BT1 shaper_amp
+xbt1_amp VDD VSS REFS VG1_AMP BT1 IB_BT1 shaper_amp
 xbt1_net DIFF VG1 BT1 VSS bt1_network
 vbreak VG1_AMP VG1 dc 0 ac 1
 ibreak 0 VG1_AMP dc 0 ac 0
 
 * bt2 as load
-xbt2_ref VIN_REF VREF2 REF2 VSS bt2_reference
+xref VDD VSS VIN_REF POR REFS REF2 slow_reference
 xbt2_amp VDD VSS REF2 VG2 BT2 IB_BT2 shaper_amp
 xbt2_net BT1 VG2 BT2 VSS bt2_network
 

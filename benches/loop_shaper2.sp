@@ -15,13 +15,13 @@ xfast VDD VSS CSA_OUT VIN_REF IB_FAST FAST_OUT fast_shaper
 cfast FAST_OUT VSS 0.2p
 
 * differentiator and bt1
-xdiff_amp VDD VSS VIN_REF PZ DIFF IB_DIFF shaper_amp
+xdiff_amp VDD VSS REFS PZ DIFF IB_DIFF shaper_amp
 xdiff_net PZ DIFF VSS diff_network
-xbt1_amp VDD VSS VIN_REF VG1 BT1 IB_BT1 shaper_amp
+xbt1_amp VDD VSS REFS VG1 BT1 IB_BT1 shaper_amp
 xbt1_net DIFF VG1 BT1 VSS bt1_network
 
 * bt2, broken between its network and the amplifier input
-xbt2_ref VIN_REF VREF2 REF2 VSS bt2_reference
+xref VDD VSS VIN_REF POR REFS REF2 slow_reference
 xbt2_amp VDD VSS REF2 VG2_AMP BT2 IB_BT2 shaper_amp
 xbt2_net BT1 VG2 BT2 VSS bt2_network
 vbreak VG2_AMP VG2 dc 0 ac 1

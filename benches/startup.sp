@@ -19,7 +19,7 @@ vib_fast ib_fast ib_fast_b 0
 xcsa vdd 0 in in csa_out por vfb vwell boost_n boost_n boost_p boost_p ib_csa vbpf vbp4 vbp4f csa
 xcsa_filter vdd 0 ib_csa vbpf vbp4 vbp4f csa_filter
 xpzc csa_out pz vfb vwell 0 pzc
-xslow vdd 0 pz vin_ref vref2 ib_diff ib_bt1 ib_bt2 slow_out slow_shaper
+xslow vdd 0 pz vin_ref por ib_diff ib_bt1 ib_bt2 slow_out slow_shaper
 xfast vdd 0 csa_out vin_ref ib_fast fast_out fast_shaper
 xinject vdd 0 in vpark vinjh vinjl por park inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 inject
 

@@ -51,9 +51,9 @@ NOISE_GROUPS = {
     "in": ("xcsa", "xcsa_filter", "xinject", "xbias", "xfamp", "xfnet", "rsupply", "rpark",
            *(f"rinj{bit}" for bit in range(8))),
     "pz": ("xpzc", "xdiff_net"),
-    "diff": ("xdiff_amp", "xref_filter"),
+    "diff": ("xdiff_amp", "xref"),
     "bt1": ("xbt1_amp", "xbt1_net"),
-    "bt2": ("xbt2_amp", "xbt2_net", "xbt2_ref", "xfilter"),
+    "bt2": ("xbt2_amp", "xbt2_net", "xfilter"),
 }
 
 

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,7 +28,7 @@ NOISE_GROUPS = {
     "pzc_differentiator_network": ("xpzc", "xslow.xdiff_net"),
     "shaper_amplifiers": ("xslow.xdiff_amp", "xslow.xbt1_amp", "xslow.xbt2_amp"),
     "shaper_resistors_output_filter": ("xslow.xbt1_net", "xslow.xbt2_net", "xslow.xfilter"),
-    "bias_references": ("xbias", "xslow.xref_filter", "xslow.xbt2_ref"),
+    "bias_references": ("xbias", "xslow.xref"),
     "injection": ("xinject",),
     "fast_path": ("xfast",),
 }
@@ -155,6 +156,17 @@ def noise_group(path):
     raise MeasureError(f"device {path} belongs to no noise group")
 
 
+def device_path(name):
+    """The instance path of a device in a noise summary.
+
+    ngspice puts the element letter in front (n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos) and the kit's
+    subcircuits add their inner element (nsg13_lv_nmos, nr1 of rppd, r1 of cap_cmim), so that
+    example is xtb.xdut.xcsa.xm5.
+    """
+    path = re.sub(r"^[a-z]\.", "", name)
+    return re.sub(r"(\.x[^.]+)\.(nsg13_lv_nmos|nsg13_lv_pmos|nr1|r1)$", r"\1", path)
+
+
 def noise_devices(folder):
     """ENC of each group of blocks and of each device, largest first, each in quadrature."""
     summary = measure.read_summary(Path(folder) / "devices.txt")
@@ -163,8 +175,7 @@ def noise_devices(folder):
     groups = dict.fromkeys(list(NOISE_GROUPS) + ["bench"], 0.0)
     by_device = {}
     for name, value in devices.items():
-        # n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos is xtb.xdut.xcsa.xm5
-        path = name.removeprefix("n.").rsplit(".", 1)[0]
+        path = device_path(name)
         groups[noise_group(path)] += value ** 2
         by_device[path.removeprefix("xtb.xdut.")] = value
     figures = {"enc_total_e": summary["onoise_total"] * scale}

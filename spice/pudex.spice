@@ -11,7 +11,7 @@ xcsa_filter VDD VSS IB_CSA VBPF VBP4 VBP4F csa_filter
 
 * slow path
 xpzc CSA_OUT PZ VFB VWELL VSS pzc
-xslow VDD VSS PZ VIN_REF VREF2 IB_DIFF IB_BT1 IB_BT2 SLOW_OUT slow_shaper
+xslow VDD VSS PZ VIN_REF POR IB_DIFF IB_BT1 IB_BT2 SLOW_OUT slow_shaper
 
 * fast path
 xfast VDD VSS CSA_OUT VIN_REF IB_FAST FAST_OUT fast_shaper

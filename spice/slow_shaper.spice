@@ -62,38 +62,6 @@ XCW2 OUT VSS cparasitic C=30f
 XCW3 MID VSS cparasitic C=20f
 .ends bt2_network
 
-* bt2 reference divider
-* bt1 rests at VIN_REF, so with VREF2 itself on the non-inverting input the
-* 0.18 V across R6 would pull SLOW_OUT 0.32 V below VREF2. The divider has
-* the ratio of the section, RB / RA = (R1 + R2) / R6 = G2, which puts
-* SLOW_OUT at VREF2 and draws 0.12 uA between the two references. CF holds
-* its noise and the reference ripple below 21 kHz.
-.subckt bt2_reference VIN_REF VREF2 REF VSS
-* RA = 20 R6 = 568.2 kOhm
-XRA VIN_REF REF VSS rppd w=1e-6 l=2198.27e-6 b=0 m=1
-* RB = 20 (R1 + R2) = 1 MOhm
-XRB VREF2 REF VSS rppd w=1e-6 l=3869.07e-6 b=0 m=1
-* CF = 20 pF, two units
-XCFA REF VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
-XCFB REF VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
-.ends bt2_reference
-
-* reference filter
-* VIN_REF carries the flicker noise of its replica and of the bias core, and
-* the differentiator and bt1 amplifiers take it at their non-inverting inputs,
-* where it counts like their own input noise. 500 kOhm with 20 pF puts the pole
-* at 16 kHz, below the shaper's band. The resistor's own noise below that pole
-* still reaches SLOW_OUT: about 30 e- of ENC at each corner (make noise-devices),
-* while the bias core and replicas fell from 135 to 91 e- at the fast corner.
-* The gate leakage of the two inputs (at most 0.2 nA) offsets REFS by 0.1 mV.
-.subckt reference_filter VIN_REF REFS VSS
-* R = 500 kOhm (w = 0.5 um, 517.5 Ohm/um)
-XRR VIN_REF REFS VSS rppd w=0.5e-6 l=966e-6 b=0 m=1
-* C = 20 pF, two units, returned to VSS, the source rail of the nMOS input pairs
-XCRA REFS VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
-XCRB REFS VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1
-.ends reference_filter
-
 * output filter
 * bt2 passes its own amplifier noise at unity gain up to its loop bandwidth,
 * about 20 MHz, which adds some 160 e- rms. This RC outside the loop cuts it
@@ -106,10 +74,10 @@ XCOA OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
 XCOB OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
 .ends output_filter
 
-.subckt slow_shaper VDD VSS PZ VIN_REF VREF2 IB_DIFF IB_BT1 IB_BT2 SLOW_OUT
+.subckt slow_shaper VDD VSS PZ VIN_REF POR IB_DIFF IB_BT1 IB_BT2 SLOW_OUT
 
-* VIN_REF through a 10 us filter for the differentiator and bt1
-xref_filter VIN_REF REFS VSS reference_filter
+* REFS for every stage, and bt2's reference a fixed fraction below it
+xref VDD VSS VIN_REF POR REFS REF2 slow_reference
 
 * differentiator, DIFF rises
 xdiff_amp VDD VSS REFS PZ DIFF IB_DIFF shaper_amp
@@ -120,7 +88,6 @@ xbt1_amp VDD VSS REFS VG1 BT1 IB_BT1 shaper_amp
 xbt1_net DIFF VG1 BT1 VSS bt1_network
 
 * bt2, rises
-xbt2_ref VIN_REF VREF2 REF2 VSS bt2_reference
 xbt2_amp VDD VSS REF2 VG2 BT2 IB_BT2 shaper_amp
 xbt2_net BT1 VG2 BT2 VSS bt2_network
 xfilter BT2 SLOW_OUT VSS output_filter

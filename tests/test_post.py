@@ -367,6 +367,16 @@ def test_a_device_outside_every_noise_group_is_an_error(tmp_path):
         post.noise_devices(tmp_path)
 
 
+@pytest.mark.parametrize("name, path", [
+    ("n.xtb.xdut.xcsa.xm5.nsg13_lv_nmos", "xtb.xdut.xcsa.xm5"),
+    ("n.xtb.xdut.xslow.xdiff_net.xr0.nr1", "xtb.xdut.xslow.xdiff_net.xr0"),
+    ("r.xtb.xdut.xslow.xref.xcr4.r1", "xtb.xdut.xslow.xref.xcr4"),
+    ("r.xidle.rinj0", "xidle.rinj0"),
+    ("rsupply", "rsupply")])
+def test_device_paths_of_a_noise_summary(name, path):
+    assert post.device_path(name) == path
+
+
 def test_bench_devices_form_their_own_group():
     assert post.noise_group("rsupply") == "bench"
     assert post.noise_group("xtb.xdut.xslow.xbt2_amp.xmn1") == "shaper_amplifiers"

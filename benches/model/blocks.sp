@@ -46,7 +46,7 @@ ifast_break VSS VF dc 0 ac 0
 cfast FAST_OUT VSS 0.2p
 
 * differentiator
-xref_filter VIN_REF REFS VSS reference_filter
+xref VDD VSS VIN_REF POR REFS REF2 slow_reference
 xdiff_amp VDD VSS REFS PZ_AMP DIFF IB_DIFF shaper_amp
 xdiff_net PZ DIFF VSS diff_network
 vdiff_break PZ_AMP PZ dc 0 ac 0
@@ -61,7 +61,6 @@ vbt1_break VG1_AMP VG1 dc 0 ac 0
 ibt1_break 0 VG1_AMP dc 0 ac 0
 
 * second bridged-T and output filter
-xbt2_ref VIN_REF VREF2 REF2 VSS bt2_reference
 xbt2_amp VDD VSS REF2 VG2_AMP BT2 IB_BT2 shaper_amp
 xbt2_net BT1 VG2 BT2 VSS bt2_network
 vbt2_break VG2_AMP VG2 dc 0 ac 0

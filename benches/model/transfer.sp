@@ -28,7 +28,7 @@ xcsa_filter VDD VSS IB_CSA VBPF VBP4 VBP4F csa_filter
 
 * pole-zero network and differentiator, and the fast shaper on CSA_OUT
 xpzc CSA_OUT PZ VFB VWELL VSS pzc
-xref_filter VIN_REF REFS VSS reference_filter
+xref VDD VSS VIN_REF POR REFS REF2 slow_reference
 xdiff_amp VDD VSS REFS PZ DIFF IB_DIFF shaper_amp
 xdiff_net PZ DIFF VSS diff_network
 xfast VDD VSS CSA_OUT VIN_REF IB_FAST FAST_OUT fast_shaper
@@ -37,7 +37,6 @@ cfast FAST_OUT VSS 0.2p
 * bt1 and bt2, with the output filter and the next stage's 1 pF
 xbt1_amp VDD VSS REFS VG1 BT1 IB_BT1 shaper_amp
 xbt1_net DIFF VG1 BT1 VSS bt1_network
-xbt2_ref VIN_REF VREF2 REF2 VSS bt2_reference
 xbt2_amp VDD VSS REF2 VG2 BT2 IB_BT2 shaper_amp
 xbt2_net BT1 VG2 BT2 VSS bt2_network
 xfilter BT2 SLOW_OUT VSS output_filter
