@@ -39,7 +39,7 @@ class ModelError(Exception):
 
 RECORD_FIELDS = {
     "csa": ("c_f", "r_f", "c_t", "a0", "gbw"),
-    "pzc": ("c_pzc", "r_pz"),
+    "pzc": ("c_pzc", "r_pz", "r_s"),
     "diff": ("r_0", "c_0", "c_g", "a0", "gbw"),
     "bt1": ("r_6", "r_1", "r_2", "c_3", "c_2", "c_g", "a0", "gbw"),
     "bt2": ("r_6", "r_1", "r_2", "c_3", "c_2", "c_g", "a0", "gbw"),
@@ -184,6 +184,11 @@ def stage_current_gain(y_in, y_feedback, y_self, y_ground, gain):
     return -1 / (y_feedback + total / gain)
 
 
+def pole_zero(s, block):
+    """Admittance of the pole-zero network: R_S in series with C_PZC and R_PZ in parallel."""
+    return 1 / (block["r_s"] + 1 / (s * block["c_pzc"] + 1 / block["r_pz"]))
+
+
 def bridged_t(s, block):
     """Admittances of a bridged-T section: R6 in, R1 (output side) and R2 in series back to the
     virtual ground with C3 from their junction to VSS, and C2 across them.
@@ -229,7 +234,7 @@ class Channel:
 
     def _diff_network(self, s):
         pzc, diff = self._block("pzc"), self._block("diff")
-        y_in = s * pzc["c_pzc"] + 1 / pzc["r_pz"]
+        y_in = pole_zero(s, pzc)
         y_feedback = s * diff["c_0"] + 1 / diff["r_0"]
         return y_in, y_feedback, y_feedback, s * diff["c_g"], amplifier(s, diff["a0"], diff["gbw"])
 

@@ -26,6 +26,7 @@ SLOW_LOAD = 1e-12
 RESISTANCE_AT = 1.0
 FEEDBACK_RESISTANCE_AT = 10.0
 CAPACITANCE_AT = 100e3
+SERIES_RESISTANCE_AT = 100e6
 INPUT_CAPACITANCE_AT = 300e3
 STEP_SETTLED = 100e-9
 
@@ -360,12 +361,15 @@ def csa_figures(folder):
         raise BenchError("feedback admittance is not a positive conductance and capacitance")
     r_f, c_f = 1 / conductance, susceptance / (2 * math.pi * CAPACITANCE_AT)
 
-    pzc = column(signal, "pzc", path)
-    conductance = at_frequency(frequency, pzc, FEEDBACK_RESISTANCE_AT).real
-    susceptance = at_frequency(frequency, pzc, CAPACITANCE_AT).imag
-    if conductance <= 0 or susceptance <= 0:
-        raise BenchError("pole-zero network admittance is not a positive conductance and capacitance")
-    pole_zero = {"r_pz": 1 / conductance, "c_pzc": susceptance / (2 * math.pi * CAPACITANCE_AT)}
+    # R_S is what is left of the impedance where C_PZC is a short, and comes off before the units are read
+    impedance = 1 / column(signal, "pzc", path)
+    r_s = at_frequency(frequency, impedance, SERIES_RESISTANCE_AT).real
+    units = 1 / (impedance - r_s)
+    conductance = at_frequency(frequency, units, FEEDBACK_RESISTANCE_AT).real
+    susceptance = at_frequency(frequency, units, CAPACITANCE_AT).imag
+    if r_s <= 0 or conductance <= 0 or susceptance <= 0:
+        raise BenchError("pole-zero network is not a series resistance with a conductance and capacitance")
+    pole_zero = {"r_pz": 1 / conductance, "c_pzc": susceptance / (2 * math.pi * CAPACITANCE_AT), "r_s": r_s}
 
     measured = loop(folder, "csa")
     loop_frequency, y_t = measured["frequency"], measured["input"]
@@ -410,7 +414,7 @@ def shaper_figures(folder, values, pole_zero):
     frequency, loop_gain, c_amp = amplifier_input(folder, "diff")
     diff = {"r_0": values["diff"]["r_0"], "c_0": values["diff"]["c_0"], "c_g": values["diff"]["wire"] + c_amp}
     s = 2j * math.pi * frequency
-    y_in = s * pole_zero["c_pzc"] + 1 / pole_zero["r_pz"]
+    y_in = model.pole_zero(s, pole_zero)
     y_feedback = s * diff["c_0"] + 1 / diff["r_0"]
     beta = y_feedback / (y_in + y_feedback + s * diff["c_g"])
     fitted = fit_amplifier(frequency, loop_gain, beta)

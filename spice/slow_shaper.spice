@@ -4,10 +4,9 @@
 * (w = 1u in the bt2 reference divider, 258.5 Ohm/um * l + 39 Ohm).
 * Capacitors are square cap_cmim, C = 1.5 fF/um2 * area + 40 aF/um * perimeter.
 
-* tau_n = 243.2 ns. The ideal shaper would peak at 1.494 tau_n, and the
-* amplifiers and the output filter add about 31 ns, so the typical peaking
-* time from 1% of the peak is 394 ns. That puts the two worst crossings of
-* supply, temperature and passive corners equally far outside 320 to 480 ns.
+* tau_n = 228.6 ns. The ideal shaper would peak at 1.494 tau_n, and the
+* amplifiers, the output filter and the 32 ns pole of R_S in pzc add about
+* 54 ns, so the typical peaking time from 1% of the peak is 395 ns.
 
 * Gain is spread as 3.0 mV/fC at DIFF, G1 = 3.2 and G2 = 1.76 (5.0 mV/fC at
 * SLOW_OUT, where 0.311 G1 G2 = 1.75 is 5% above the ideal shaper to make up
@@ -18,23 +17,24 @@
 
 * differentiator feedback, R_0 C_0 = tau_n / A0 with A0 = 1.4766878
 .subckt diff_network PZ DIFF VSS
-* C_0 = N C_F (2 mV/fC) / (3.0 mV/fC) = 5.333 pF
-XC0 DIFF PZ cap_cmim w=59.58e-6 l=59.58e-6 m=1
-* R_0 = tau_n / (A0 C_0) = 30.84 kOhm
-XR0 DIFF PZ VSS rppd w=2e-6 l=238.67e-6 b=0 m=1
+* C_0 = N C_F (2 mV/fC) / (3.0 mV/fC) = 10.67 pF with N = 32, two units
+XC0A DIFF PZ cap_cmim w=59.58e-6 l=59.58e-6 m=1
+XC0B DIFF PZ cap_cmim w=59.58e-6 l=59.58e-6 m=1
+* R_0 = tau_n / (A0 C_0) = 14.51 kOhm
+XR0 DIFF PZ VSS rppd w=2e-6 l=112.03e-6 b=0 m=1
 XCW1 PZ VSS cparasitic C=30f
 XCW2 DIFF VSS cparasitic C=30f
 .ends diff_network
 
 * first bridged-T, A1 = 1.4166647, W1 = 0.5978596, G1 = 3.2
-* R = 12.5 kOhm, not 100 kOhm, because R6 at 100 kOhm alone adds about
+* R = 11.7 kOhm, not 100 kOhm, because R6 at 100 kOhm alone adds about
 * 300 e- rms of ENC. The capacitors grow by the same factor.
 .subckt bt1_network IN VG OUT VSS
-* R6 = (R1 + R2) / G1 = 7.796 kOhm
-XR6 IN VG VSS rppd w=2e-6 l=60.07e-6 b=0 m=1
-* R1 = R2 = R = 12.47 kOhm
-XR1 OUT MID VSS rppd w=2e-6 l=96.26e-6 b=0 m=1
-XR2 MID VG VSS rppd w=2e-6 l=96.26e-6 b=0 m=1
+* R6 = (R1 + R2) / G1 = 7.328 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=56.45e-6 b=0 m=1
+* R1 = R2 = R = 11.72 kOhm
+XR1 OUT MID VSS rppd w=2e-6 l=90.47e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=90.47e-6 b=0 m=1
 * C3 = tau_n / (A1 R) = 13.76 pF, two units, returned to VSS
 XC3A MID VSS cap_cmim w=67.67e-6 l=67.67e-6 m=1
 XC3B MID VSS cap_cmim w=67.67e-6 l=67.67e-6 m=1
@@ -48,11 +48,11 @@ XCW3 MID VSS cparasitic C=20f
 
 * second bridged-T, A2 = 1.2036832, W2 = 1.2994843, G2 = 1.76
 .subckt bt2_network IN VG OUT VSS
-* R6 = (R1 + R2) / G2 = 28.35 kOhm
-XR6 IN VG VSS rppd w=2e-6 l=219.12e-6 b=0 m=1
-* R1 = R2 = R = 24.95 kOhm
-XR1 OUT MID VSS rppd w=2e-6 l=192.80e-6 b=0 m=1
-XR2 MID VG VSS rppd w=2e-6 l=192.80e-6 b=0 m=1
+* R6 = (R1 + R2) / G2 = 26.65 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=205.96e-6 b=0 m=1
+* R1 = R2 = R = 23.45 kOhm
+XR1 OUT MID VSS rppd w=2e-6 l=181.22e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=181.22e-6 b=0 m=1
 * C3 = tau_n / (A2 R) = 8.098 pF, returned to VSS
 XC3 MID VSS cap_cmim w=73.42e-6 l=73.42e-6 m=1
 * C2 = C3 / (1 + (W2/A2)^2) = 3.739 pF
@@ -69,9 +69,9 @@ XCW3 MID VSS cparasitic C=20f
 * SLOW_OUT at VREF2 and draws 0.12 uA between the two references. CF holds
 * its noise and the reference ripple below 21 kHz.
 .subckt bt2_reference VIN_REF VREF2 REF VSS
-* RA = 20 R6 = 568.2 kOhm
+* RA = RB / G2 = 568.2 kOhm
 XRA VIN_REF REF VSS rppd w=1e-6 l=2198.27e-6 b=0 m=1
-* RB = 20 (R1 + R2) = 1 MOhm
+* RB = 1 MOhm
 XRB VREF2 REF VSS rppd w=1e-6 l=3869.07e-6 b=0 m=1
 * CF = 20 pF, two units
 XCFA REF VSS cap_cmim w=81.60e-6 l=81.60e-6 m=1

@@ -24,7 +24,7 @@ def ideal_record():
     frequency = [1.0, 1e10]
     return {
         "csa": {"c_f": c_f, "r_f": r_f, "c_t": 2e-12, "a0": 1e12, "gbw": 1e18},
-        "pzc": {"c_pzc": 16 * c_f, "r_pz": r_f / 16},
+        "pzc": {"c_pzc": 16 * c_f, "r_pz": r_f / 16, "r_s": 1e-6},
         "diff": {"r_0": 28e3, "c_0": TAU / (model.A0 * 28e3), "c_g": 1e-30, "a0": 1e12, "gbw": 1e18},
         "bt1": bridged_t(model.A1, model.W1),
         "bt2": bridged_t(model.A2, model.W2),

@@ -39,9 +39,9 @@ and which run made it.
 | Block | Contents |
 |---|---|
 | csa | nMOS input M1 (about 1 mA), nMOS and pMOS cascodes each regulated by a QFG booster, cascoded current splitter, C_F = 500 fF, pMOS feedback M_F (R_F 37 to 234 MOhm over the corners) |
-| pzc | 16 copies of C_F and of M_F, gates on VFB, which cancel the CSA's decay |
-| slow_shaper | differentiator (R_0 C_0) and two bridged-T sections, each around a folded-cascode shaper_amp, then an RC output filter; tau_n = 243.2 ns |
-| fast_shaper | CR-RC of tau = 23 ns around fast_amp, fed from CSA_OUT |
+| pzc | 32 copies of C_F and of M_F, gates on VFB, which cancel the CSA's decay, behind a 2 kOhm series resistor that keeps their 16 pF off CSA_OUT |
+| slow_shaper | differentiator (R_0 C_0) and two bridged-T sections, each around a folded-cascode shaper_amp, then an RC output filter; tau_n = 228.6 ns |
+| fast_shaper | CR-RC of tau = 25.3 ns around fast_amp, fed from CSA_OUT |
 | bias | constant-gm reference with start-up, cascoded mirrors, replica legs for VIN_REF, VPARK, VFB, VREF2 and VWELL, and the power-on pulse POR |
 | inject | eight inject_unit cells, each a 100 fF cap_cmim with its top-plate switch (IN or VPARK) and bottom-plate switch (VINJL or VINJH) |
 | tm_sequencer | synthesisable SystemVerilog: shifts the pattern in, plays it and parks the units |
@@ -55,7 +55,7 @@ The schematics of the leaf cells are at the end of this sheet.
 | VDD, VSS | supply | 1.08 to 1.32 V, 0 V | shared with the counters and serialisers |
 | IN | input | rests at V_GS of M1, 0.45 to 0.70 V | detector electrode; charge flowing into IN gives positive pulses |
 | SLOW_OUT | output | rest 0.21 to 0.35 V, 5.0 mV/fC | semi-Gaussian pulse, load up to 1 pF |
-| FAST_OUT | output | rest at VIN_REF, about 1.2 mV/fC | CR-RC pulse, load up to 0.2 pF |
+| FAST_OUT | output | rest at VIN_REF, about 1.15 mV/fC | CR-RC pulse, load up to 0.2 pF |
 | VINJH, VINJL | input | 0.1 V to VDD - 0.2 V | test-mode levels; each injection carries C_INJ (VINJH - VINJL) |
 | TM_CLK | input | CMOS | sequencer clock, up to 10 MHz while injecting |
 | TM_RST_N | input | CMOS | asynchronous reset, active low |
