@@ -1,62 +1,67 @@
 * PUDEX slow shaper: differentiator and two bridged-T sections
 
-* Resistors are rppd with w = 2u, R = 129.2 Ohm/um * l + 35 Ohm at typical
-* (w = 1u in the bt2 reference divider, 258.5 Ohm/um * l + 39 Ohm).
-* Capacitors are square cap_cmim, C = 1.5 fF/um2 * area + 40 aF/um * perimeter.
+* Resistors are rppd with w = 2u, R = 129.2 Ohm/um * l + 35 Ohm at typical.
+* Capacitors are square cap_cmim, C = 1.5 fF/um2 * area + 40 aF/um * perimeter,
+* in units of at most 74 x 74 um, under the kit's largest MIM area.
 
 * tau_n = 228.6 ns. The ideal shaper would peak at 1.494 tau_n, and the
 * amplifiers, the output filter and the 32 ns pole of R_S in pzc add about
 * 54 ns, so the typical peaking time from 1% of the peak is 395 ns.
 
-* Gain is spread as 3.0 mV/fC at DIFF, G1 = 3.2 and G2 = 1.76 (5.0 mV/fC at
-* SLOW_OUT, where 0.311 G1 G2 = 1.75 is 5% above the ideal shaper to make up
-* for the amplifiers and the output filter). Every noise source after the
-* differentiator sees the DC gain of the bridged-T sections, so we take as
-* much gain as the swing allows early.
-* At 70 fC DIFF rises by about 205 mV and bt1 falls by about 215 mV.
+* Gain is spread as 3.5 mV/fC at DIFF, G1 = 3.6 and G2 = 1.341 (5.0 mV/fC at
+* SLOW_OUT, where 0.311 x 3.5 G1 G2 = 5.25 is 5% above the ideal shaper to make
+* up for the amplifiers and the output filter). Every source after the
+* differentiator counts at the input divided by the gain ahead of it, so the
+* gain goes as early as the swing allows. At 70 fC DIFF rises by about 240 mV
+* and bt1 falls by about 280 mV at tt, 310 mV at the fast corner, where bt1
+* rests near 0.53 V.
 
 * differentiator feedback, R_0 C_0 = tau_n / A0 with A0 = 1.4766878
 .subckt diff_network PZ DIFF VSS
-* C_0 = N C_F (2 mV/fC) / (3.0 mV/fC) = 10.67 pF with N = 32, two units
-XC0A DIFF PZ cap_cmim w=59.58e-6 l=59.58e-6 m=1
-XC0B DIFF PZ cap_cmim w=59.58e-6 l=59.58e-6 m=1
-* R_0 = tau_n / (A0 C_0) = 14.51 kOhm
-XR0 DIFF PZ VSS rppd w=2e-6 l=112.03e-6 b=0 m=1
+* C_0 = N C_F (2 mV/fC) / (3.5 mV/fC) = 9.14 pF with N = 32, two units
+XC0A DIFF PZ cap_cmim w=55.14e-6 l=55.14e-6 m=1
+XC0B DIFF PZ cap_cmim w=55.14e-6 l=55.14e-6 m=1
+* R_0 = tau_n / (A0 C_0) = 16.94 kOhm
+XR0 DIFF PZ VSS rppd w=2e-6 l=130.83e-6 b=0 m=1
 XCW1 PZ VSS cparasitic C=30f
 XCW2 DIFF VSS cparasitic C=30f
 .ends diff_network
 
-* first bridged-T, A1 = 1.4166647, W1 = 0.5978596, G1 = 3.2
-* R = 11.7 kOhm, not 100 kOhm, because R6 at 100 kOhm alone adds about
-* 300 e- rms of ENC. The capacitors grow by the same factor.
+* first bridged-T, A1 = 1.4166647, W1 = 0.5978596, G1 = 3.6
+* R = 6.24 kOhm. The level is set by the resistors' noise against the
+* capacitor area: R6 at 100 kOhm alone would add about 300 e- rms.
 .subckt bt1_network IN VG OUT VSS
-* R6 = (R1 + R2) / G1 = 7.328 kOhm
-XR6 IN VG VSS rppd w=2e-6 l=56.45e-6 b=0 m=1
-* R1 = R2 = R = 11.72 kOhm
-XR1 OUT MID VSS rppd w=2e-6 l=90.47e-6 b=0 m=1
-XR2 MID VG VSS rppd w=2e-6 l=90.47e-6 b=0 m=1
-* C3 = tau_n / (A1 R) = 13.76 pF, two units, returned to VSS
-XC3A MID VSS cap_cmim w=67.67e-6 l=67.67e-6 m=1
-XC3B MID VSS cap_cmim w=67.67e-6 l=67.67e-6 m=1
-* C2 = C3 / (1 + (W1/A1)^2) = 11.68 pF, two units
-XC2A OUT VG cap_cmim w=62.34e-6 l=62.34e-6 m=1
-XC2B OUT VG cap_cmim w=62.34e-6 l=62.34e-6 m=1
+* R6 = (R1 + R2) / G1 = 3.467 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=26.56e-6 b=0 m=1
+* R1 = R2 = R
+XR1 OUT MID VSS rppd w=2e-6 l=48.03e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=48.03e-6 b=0 m=1
+* C3 = tau_n / (A1 R) = 25.86 pF, four units, returned to VSS
+XC3A MID VSS cap_cmim w=65.60e-6 l=65.60e-6 m=1
+XC3B MID VSS cap_cmim w=65.60e-6 l=65.60e-6 m=1
+XC3C MID VSS cap_cmim w=65.60e-6 l=65.60e-6 m=1
+XC3D MID VSS cap_cmim w=65.60e-6 l=65.60e-6 m=1
+* C2 = C3 / (1 + (W1/A1)^2) = 21.95 pF, three units
+XC2A OUT VG cap_cmim w=69.79e-6 l=69.79e-6 m=1
+XC2B OUT VG cap_cmim w=69.79e-6 l=69.79e-6 m=1
+XC2C OUT VG cap_cmim w=69.79e-6 l=69.79e-6 m=1
 XCW1 VG VSS cparasitic C=30f
 XCW2 OUT VSS cparasitic C=30f
 XCW3 MID VSS cparasitic C=20f
 .ends bt1_network
 
-* second bridged-T, A2 = 1.2036832, W2 = 1.2994843, G2 = 1.76
+* second bridged-T, A2 = 1.2036832, W2 = 1.2994843, G2 = 1.341
 .subckt bt2_network IN VG OUT VSS
-* R6 = (R1 + R2) / G2 = 26.65 kOhm
-XR6 IN VG VSS rppd w=2e-6 l=205.96e-6 b=0 m=1
-* R1 = R2 = R = 23.45 kOhm
-XR1 OUT MID VSS rppd w=2e-6 l=181.22e-6 b=0 m=1
-XR2 MID VG VSS rppd w=2e-6 l=181.22e-6 b=0 m=1
-* C3 = tau_n / (A2 R) = 8.098 pF, returned to VSS
-XC3 MID VSS cap_cmim w=73.42e-6 l=73.42e-6 m=1
-* C2 = C3 / (1 + (W2/A2)^2) = 3.739 pF
-XC2 OUT VG cap_cmim w=49.87e-6 l=49.87e-6 m=1
+* R6 = (R1 + R2) / G2 = 18.60 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=143.68e-6 b=0 m=1
+* R1 = R2 = R = 12.47 kOhm
+XR1 OUT MID VSS rppd w=2e-6 l=96.25e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=96.25e-6 b=0 m=1
+* C3 = tau_n / (A2 R) = 15.23 pF, two units, returned to VSS
+XC3A MID VSS cap_cmim w=71.20e-6 l=71.20e-6 m=1
+XC3B MID VSS cap_cmim w=71.20e-6 l=71.20e-6 m=1
+* C2 = C3 / (1 + (W2/A2)^2) = 7.033 pF
+XC2 OUT VG cap_cmim w=68.42e-6 l=68.42e-6 m=1
 XCW1 VG VSS cparasitic C=30f
 XCW2 OUT VSS cparasitic C=30f
 XCW3 MID VSS cparasitic C=20f

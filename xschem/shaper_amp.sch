@@ -132,8 +132,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -360 80 0 0 {name=MN12 l=2u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 80 0 0 {name=MN13 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 -280 0 0 {name=MP8 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 710 10 0 0 {name=MN5 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -100 0 0 {name=MN1 l=1u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -100 0 1 {name=MN2 l=1u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -100 0 0 {name=MN1 l=1u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -100 0 1 {name=MN2 l=1u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -280 0 0 {name=MP3 l=4u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -280 0 0 {name=MP4 l=4u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -160 0 0 {name=MP5 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -145,7 +145,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1140 80 0 0 {name=MN8 l=4u w=4u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=MP7 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 60 0 0 {name=MN11 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1400 280 3 0 {name=RZ w=1e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1580 280 3 0 {name=CC model=cap_cmim w=29.4e-6 l=29.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1580 280 3 0 {name=CC model=cap_cmim w=34.0e-6 l=34.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -880 -250 0 0 {name=CB1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -700 50 0 0 {name=CB2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1380 -70 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
@@ -242,7 +242,7 @@ T {load cascode,
 L 1u for offset} 60 -90 0 0 0.2 0.2 {}
 T {load mirror,
 long L for offset} 180 140 0 0 0.2 0.2 {}
-T {input pair 160/1 um, weak inversion:
+T {input pair 320/1 um, weak inversion, the area against flicker:
 its gm refers the folding noise} 620 -200 0 0 0.2 0.2 {}
 T {tail 67 uA} 820 10 0 0 0.2 0.2 {}
 T {wire} 475 -160 0 0 0.2 0.2 {}
@@ -253,5 +253,5 @@ T {wire} 1775 50 0 0 0.2 0.2 {}
 T {output stage, 76 uA} 1560 -190 0 0 0.2 0.2 {}
 T {output sink 76 uA} 1560 120 0 0 0.2 0.2 {}
 T {Miller zero, 5 kOhm} 1340 320 0 0 0.2 0.2 {}
-T {Miller capacitor, 1.3 pF} 1540 320 0 0 0.2 0.2 {}
+T {Miller capacitor, 1.73 pF, for the g_m and gate capacitance of the pair} 1540 320 0 0 0.2 0.2 {}
 T {shaper_amp: folded cascode with a common-source output stage} -1300 -500 0 0 0.4 0.4 {}

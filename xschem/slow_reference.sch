@@ -106,8 +106,8 @@ C {lab_pin.sym} 620 -120 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 650 -60 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 620 90 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 650 30 0 1 {name=l13 lab=VSS}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RA w=0.5e-6 l=2358e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 900 120 0 0 {name=RB w=0.5e-6 l=10667e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RA w=0.5e-6 l=2456e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 120 0 0 {name=RB w=0.5e-6 l=9051e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -60 0 0 {name=l14 lab=VIN_REF}
 C {lab_pin.sym} 900 180 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 860 60 0 0 {name=l16 lab=REF2}
@@ -127,6 +127,6 @@ C {lab_pin.sym} 1810 180 0 1 {name=l17 lab=REFS}
 T {4 MOhm, 790 Hz with CR} 20 -25 0 0 0.2 0.2 {}
 T {POR switch, so REFS follows VIN_REF at power-up} 120 -110 0 0 0.2 0.2 {}
 T {CR, 6 x 8.2 pF to VSS, the source rail of the input pairs} 20 250 0 0 0.2 0.2 {}
-T {RA, 1.22 MOhm} 920 -25 0 0 0.2 0.2 {}
-T {RB, 5.52 MOhm, RB/(RA+RB) = 0.819} 920 95 0 0 0.2 0.2 {}
+T {RA, 1.27 MOhm} 920 -25 0 0 0.2 0.2 {}
+T {RB, 4.68 MOhm, RB/(RA+RB) = 0.787, so SLOW_OUT rests 0.29 V below VIN_REF at tt} 920 95 0 0 0.2 0.2 {}
 T {C2, 12 x 8.2 pF from REF2 to REFS, so REF2 carries the noise of REFS} 1000 200 0 0 0.2 0.2 {}
