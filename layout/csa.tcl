@@ -32,7 +32,8 @@ proc bbox {inst} {
 
 # devices: kind, finger width and length in um, fingers in a row, rows, drain gate source body
 set devices {
-    m1     nmos 1    0.15 80  1  D1     IN     VSS    VSS
+    m1a    nmos 1    0.15 160 1  D1     IN     S1A    VSS
+    m1b    nmos 1    0.15 160 1  S1A    IN     VSS    VSS
     m1dum  nmos 1    0.15 2   1  VSS    VSS    VSS    VSS
     m2     nmos 2.5  0.15 12  1  OUT    CASN   D1     VSS
     m3     pmos 5    0.15 30  1  OUT    CASP   S3     VDD
@@ -99,11 +100,13 @@ set capacitors {
     cbn    8.2  1 BOOSTN VSS
 }
 
-# Arrays (rows above 1) only for fingers of 1 um or longer, because the gate wire of an array runs
-# up between the drain and source wires.
+# Arrays (rows above 1) only for channels of 1 um or longer, because the gate wire of an array runs
+# up between the drain and source wires, and at L = 0.15 um it touches them.
 # rows from the bottom; NAME/K is copy K of a device, and copies of one device are joined in parallel
+# M2 leads the first row to keep its OUT track short. G6 runs beside it in the same channel, and
+# their coupling closes a positive loop through the p booster that rings near 10 kHz.
 set rows {
-    {m1dum/1 m1 m1dum/2 m2 m6l m6rl mn4 mnc mnd mdn1 mswn mswpn min}
+    {m2 m1dum/1 m1a m1b m1dum/2 m6l m6rl mn4 mnc mnd mdn1 mswn mswpn min}
     {m5a m5b m5c m5d m5e m5ra m5rb m5rc m5rd m5re m6r m6}
     {mrn1 mrn2 mrn3 mrn4 mrp4 mrp3 mrp2 mrp1}
 }

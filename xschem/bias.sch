@@ -178,7 +178,7 @@ N -60 1360 0 1360 {lab=VSS}
 N 0 1170 0 1230 {lab=VIN_REF}
 N 0 1290 0 1310 {lab=DRA}
 N 0 1310 0 1330 {lab=DRA}
-N 0 1390 0 1410 {lab=VSS}
+N 0 1390 0 1430 {lab=SRA}
 N 40 1360 120 1360 {lab=VIN_REF}
 N 120 1170 120 1360 {lab=VIN_REF}
 N 760 1230 760 1250 {lab=VSS}
@@ -217,165 +217,181 @@ N 1140 1360 1200 1360 {lab=VSS}
 N 1200 1170 1200 1230 {lab=VPARK}
 N 1200 1290 1200 1310 {lab=DRP}
 N 1200 1310 1200 1330 {lab=DRP}
-N 1200 1390 1200 1410 {lab=VSS}
+N 1200 1390 1200 1430 {lab=SRP}
 N 1240 1360 1320 1360 {lab=VPARK}
 N 1320 1170 1320 1360 {lab=VPARK}
 N 1960 1230 1960 1250 {lab=VSS}
-N 0 1600 40 1600 {lab=VDD}
 N 0 1700 40 1700 {lab=VDD}
-N 0 1550 0 1570 {lab=VDD}
-N 0 1630 0 1650 {lab=SLT1}
-N 0 1650 0 1670 {lab=SLT1}
-N 0 1730 0 1770 {lab=T2}
-N 220 1600 260 1600 {lab=VDD}
+N 0 1800 40 1800 {lab=VDD}
+N 0 1650 0 1670 {lab=VDD}
+N 0 1730 0 1750 {lab=SLT1}
+N 0 1750 0 1770 {lab=SLT1}
+N 0 1830 0 1870 {lab=T2}
 N 220 1700 260 1700 {lab=VDD}
-N 220 1550 220 1570 {lab=VDD}
-N 220 1630 220 1650 {lab=SLT2}
-N 220 1650 220 1670 {lab=SLT2}
-N 220 1730 220 1770 {lab=T2}
-N 440 1600 480 1600 {lab=VDD}
+N 220 1800 260 1800 {lab=VDD}
+N 220 1650 220 1670 {lab=VDD}
+N 220 1730 220 1750 {lab=SLT2}
+N 220 1750 220 1770 {lab=SLT2}
+N 220 1830 220 1870 {lab=T2}
 N 440 1700 480 1700 {lab=VDD}
-N 440 1550 440 1570 {lab=VDD}
-N 440 1630 440 1650 {lab=SLT3}
-N 440 1650 440 1670 {lab=SLT3}
-N 440 1730 440 1770 {lab=T2}
-N 660 1600 700 1600 {lab=VDD}
+N 440 1800 480 1800 {lab=VDD}
+N 440 1650 440 1670 {lab=VDD}
+N 440 1730 440 1750 {lab=SLT3}
+N 440 1750 440 1770 {lab=SLT3}
+N 440 1830 440 1870 {lab=T2}
 N 660 1700 700 1700 {lab=VDD}
-N 660 1550 660 1570 {lab=VDD}
-N 660 1630 660 1650 {lab=SLT4}
-N 660 1650 660 1670 {lab=SLT4}
-N 660 1730 660 1770 {lab=T2}
-N 880 1700 920 1700 {lab=VDD}
-N 880 1650 880 1670 {lab=VDD}
-N 880 1730 880 1770 {lab=T2}
-N 0 1770 120 1770 {lab=T2}
-N 120 1770 220 1770 {lab=T2}
-N 220 1770 330 1770 {lab=T2}
-N 330 1770 440 1770 {lab=T2}
-N 440 1770 660 1770 {lab=T2}
-N 660 1770 880 1770 {lab=T2}
-N 880 1770 1020 1770 {lab=T2}
-N 0 1860 40 1860 {lab=VSS}
-N -60 1960 0 1960 {lab=VSS}
-N 0 1770 0 1830 {lab=T2}
-N 0 1890 0 1910 {lab=DRT}
-N 0 1910 0 1930 {lab=DRT}
-N 0 1990 0 2010 {lab=VSS}
-N 40 1960 120 1960 {lab=T2}
-N 120 1770 120 1960 {lab=T2}
-N 1020 1960 1060 1960 {lab=VSS}
-N 1020 1830 1020 1860 {lab=VREF2}
-N 1020 1860 1020 1930 {lab=VREF2}
-N 1020 1990 1020 2010 {lab=VSS}
-N 1020 1860 1160 1860 {lab=VREF2}
-N 1160 1860 1260 1860 {lab=VREF2}
-N 1160 1920 1160 1940 {lab=VSS}
-N 1600 1600 1640 1600 {lab=VDD}
+N 660 1800 700 1800 {lab=VDD}
+N 660 1650 660 1670 {lab=VDD}
+N 660 1730 660 1750 {lab=SLT4}
+N 660 1750 660 1770 {lab=SLT4}
+N 660 1830 660 1870 {lab=T2}
+N 880 1800 920 1800 {lab=VDD}
+N 880 1750 880 1770 {lab=VDD}
+N 880 1830 880 1870 {lab=T2}
+N 0 1870 120 1870 {lab=T2}
+N 120 1870 220 1870 {lab=T2}
+N 220 1870 330 1870 {lab=T2}
+N 330 1870 440 1870 {lab=T2}
+N 440 1870 660 1870 {lab=T2}
+N 660 1870 880 1870 {lab=T2}
+N 880 1870 1020 1870 {lab=T2}
+N 0 1960 40 1960 {lab=VSS}
+N -60 2060 0 2060 {lab=VSS}
+N 0 1870 0 1930 {lab=T2}
+N 0 1990 0 2010 {lab=DRT}
+N 0 2010 0 2030 {lab=DRT}
+N 0 2090 0 2130 {lab=SRT}
+N 40 2060 120 2060 {lab=T2}
+N 120 1870 120 2060 {lab=T2}
+N 1020 2060 1060 2060 {lab=VSS}
+N 1020 1930 1020 1960 {lab=VREF2}
+N 1020 1960 1020 2030 {lab=VREF2}
+N 1020 2090 1020 2110 {lab=VSS}
+N 1020 1960 1160 1960 {lab=VREF2}
+N 1160 1960 1260 1960 {lab=VREF2}
+N 1160 2020 1160 2040 {lab=VSS}
 N 1600 1700 1640 1700 {lab=VDD}
-N 1600 1550 1600 1570 {lab=VDD}
-N 1600 1630 1600 1650 {lab=SLW1}
-N 1600 1650 1600 1670 {lab=SLW1}
-N 1600 1730 1600 1770 {lab=VWELL}
-N 1600 1770 1720 1770 {lab=VWELL}
-N 1720 1770 1820 1770 {lab=VWELL}
-N 1820 1770 2000 1770 {lab=VWELL}
-N 2000 1770 2060 1770 {lab=VWELL}
-N 1600 1860 1640 1860 {lab=VSS}
-N 1540 1960 1600 1960 {lab=VSS}
-N 1600 1770 1600 1830 {lab=VWELL}
-N 1600 1890 1600 1910 {lab=DRW}
-N 1600 1910 1600 1930 {lab=DRW}
-N 1600 1990 1600 2010 {lab=VSS}
-N 1640 1960 1720 1960 {lab=VWELL}
-N 1720 1770 1720 1960 {lab=VWELL}
-N 1820 1830 1820 1850 {lab=VSS}
-N 2000 1860 2040 1860 {lab=VWELL}
-N 2000 1770 2000 1830 {lab=VWELL}
-N 2000 1890 2000 1920 {lab=VFB}
-N 1960 1920 2000 1920 {lab=VFB}
-N 1960 1860 1960 1920 {lab=VFB}
-N 2000 1920 2000 1960 {lab=VFB}
-N 2000 1960 2120 1960 {lab=VFB}
-N 2120 1960 2200 1960 {lab=VFB}
-N 2120 2020 2120 2040 {lab=VSS}
-N 0 2300 40 2300 {lab=VDD}
-N -60 2500 0 2500 {lab=VSS}
-N 180 2300 240 2300 {lab=VDD}
-N 240 2500 280 2500 {lab=VSS}
-N 480 2300 520 2300 {lab=VDD}
-N 420 2500 480 2500 {lab=VSS}
-N 720 2500 760 2500 {lab=VSS}
-N 0 2250 0 2270 {lab=VDD}
-N 240 2250 240 2270 {lab=VDD}
-N 480 2250 480 2270 {lab=VDD}
-N 0 2530 0 2550 {lab=VSS}
-N 240 2530 240 2550 {lab=VSS}
-N 480 2530 480 2550 {lab=VSS}
-N 720 2530 720 2550 {lab=VSS}
-N 0 2330 0 2400 {lab=FA}
-N 0 2400 0 2470 {lab=FA}
-N 40 2500 60 2500 {lab=FA}
-N 60 2500 130 2500 {lab=FA}
-N 130 2500 200 2500 {lab=FA}
-N 0 2400 60 2400 {lab=FA}
-N 60 2400 60 2500 {lab=FA}
-N 240 2330 240 2400 {lab=FB1}
-N 240 2400 240 2470 {lab=FB1}
-N 280 2300 300 2300 {lab=FB1}
-N 300 2300 440 2300 {lab=FB1}
-N 240 2400 300 2400 {lab=FB1}
-N 300 2300 300 2350 {lab=FB1}
-N 300 2350 300 2400 {lab=FB1}
-N 480 2330 480 2400 {lab=FC}
-N 480 2400 480 2470 {lab=FC}
-N 520 2500 540 2500 {lab=FC}
-N 540 2500 610 2500 {lab=FC}
-N 610 2500 680 2500 {lab=FC}
-N 480 2400 540 2400 {lab=FC}
-N 540 2400 540 2500 {lab=FC}
-N 720 2430 720 2470 {lab=VFB}
-N 1100 2250 1140 2250 {lab=VDD}
-N 1100 2350 1140 2350 {lab=VDD}
-N 1100 2200 1100 2220 {lab=VDD}
-N 1100 2280 1100 2300 {lab=PO1}
-N 1100 2300 1100 2320 {lab=PO1}
-N 1100 2380 1100 2440 {lab=PC}
-N 1100 2440 1160 2440 {lab=PC}
-N 1160 2440 1220 2440 {lab=PC}
-N 1100 2440 1100 2500 {lab=PC}
-N 1100 2560 1100 2580 {lab=VSS}
-N 1340 2370 1380 2370 {lab=VDD}
-N 1340 2510 1380 2510 {lab=VSS}
-N 1340 2320 1340 2340 {lab=VDD}
-N 1340 2540 1340 2560 {lab=VSS}
-N 1340 2400 1340 2440 {lab=PN}
-N 1340 2440 1340 2480 {lab=PN}
-N 1300 2370 1300 2440 {lab=PC}
-N 1300 2440 1300 2510 {lab=PC}
-N 1220 2440 1300 2440 {lab=PC}
-N 1540 2370 1580 2370 {lab=VDD}
-N 1540 2510 1580 2510 {lab=VSS}
-N 1540 2320 1540 2340 {lab=VDD}
-N 1540 2540 1540 2560 {lab=VSS}
-N 1540 2400 1540 2440 {lab=PO2}
-N 1540 2440 1540 2480 {lab=PO2}
-N 1500 2370 1500 2440 {lab=PN}
-N 1500 2440 1500 2510 {lab=PN}
-N 1340 2440 1420 2440 {lab=PN}
-N 1420 2440 1500 2440 {lab=PN}
-N 1740 2370 1780 2370 {lab=VDD}
-N 1740 2510 1780 2510 {lab=VSS}
-N 1740 2320 1740 2340 {lab=VDD}
-N 1740 2540 1740 2560 {lab=VSS}
-N 1740 2400 1740 2440 {lab=POR}
-N 1740 2440 1740 2480 {lab=POR}
-N 1700 2370 1700 2440 {lab=PO2}
-N 1700 2440 1700 2510 {lab=PO2}
-N 1540 2440 1620 2440 {lab=PO2}
-N 1620 2440 1700 2440 {lab=PO2}
-N 1740 2440 1920 2440 {lab=POR}
-N 1920 2440 2040 2440 {lab=POR}
-N 1920 2500 1920 2520 {lab=VSS}
+N 1600 1800 1640 1800 {lab=VDD}
+N 1600 1650 1600 1670 {lab=VDD}
+N 1600 1730 1600 1750 {lab=SLW1}
+N 1600 1750 1600 1770 {lab=SLW1}
+N 1600 1830 1600 1870 {lab=VWELL}
+N 1600 1870 1720 1870 {lab=VWELL}
+N 1720 1870 1820 1870 {lab=VWELL}
+N 1820 1870 2000 1870 {lab=VWELL}
+N 2000 1870 2060 1870 {lab=VWELL}
+N 1600 1960 1640 1960 {lab=VSS}
+N 1540 2060 1600 2060 {lab=VSS}
+N 1600 1870 1600 1930 {lab=VWELL}
+N 1600 1990 1600 2010 {lab=DRW}
+N 1600 2010 1600 2030 {lab=DRW}
+N 1600 2090 1600 2130 {lab=SRW}
+N 1640 2060 1720 2060 {lab=VWELL}
+N 1720 1870 1720 2060 {lab=VWELL}
+N 1820 1930 1820 1950 {lab=VSS}
+N 2000 1960 2040 1960 {lab=VWELL}
+N 2000 1870 2000 1930 {lab=VWELL}
+N 2000 1990 2000 2020 {lab=VFB}
+N 1960 2020 2000 2020 {lab=VFB}
+N 1960 1960 1960 2020 {lab=VFB}
+N 2000 2020 2000 2060 {lab=VFB}
+N 2000 2060 2120 2060 {lab=VFB}
+N 2120 2060 2200 2060 {lab=VFB}
+N 2120 2120 2120 2140 {lab=VSS}
+N 0 2500 40 2500 {lab=VDD}
+N -60 2700 0 2700 {lab=VSS}
+N 180 2500 240 2500 {lab=VDD}
+N 240 2700 280 2700 {lab=VSS}
+N 480 2500 520 2500 {lab=VDD}
+N 420 2700 480 2700 {lab=VSS}
+N 720 2700 760 2700 {lab=VSS}
+N 0 2450 0 2470 {lab=VDD}
+N 240 2450 240 2470 {lab=VDD}
+N 480 2450 480 2470 {lab=VDD}
+N 0 2730 0 2750 {lab=VSS}
+N 240 2730 240 2750 {lab=VSS}
+N 480 2730 480 2750 {lab=VSS}
+N 720 2730 720 2750 {lab=VSS}
+N 0 2530 0 2600 {lab=FA}
+N 0 2600 0 2670 {lab=FA}
+N 40 2700 60 2700 {lab=FA}
+N 60 2700 130 2700 {lab=FA}
+N 130 2700 200 2700 {lab=FA}
+N 0 2600 60 2600 {lab=FA}
+N 60 2600 60 2700 {lab=FA}
+N 240 2530 240 2600 {lab=FB1}
+N 240 2600 240 2670 {lab=FB1}
+N 280 2500 300 2500 {lab=FB1}
+N 300 2500 440 2500 {lab=FB1}
+N 240 2600 300 2600 {lab=FB1}
+N 300 2500 300 2550 {lab=FB1}
+N 300 2550 300 2600 {lab=FB1}
+N 480 2530 480 2600 {lab=FC}
+N 480 2600 480 2670 {lab=FC}
+N 520 2700 540 2700 {lab=FC}
+N 540 2700 610 2700 {lab=FC}
+N 610 2700 680 2700 {lab=FC}
+N 480 2600 540 2600 {lab=FC}
+N 540 2600 540 2700 {lab=FC}
+N 720 2630 720 2670 {lab=VFB}
+N 1100 2450 1140 2450 {lab=VDD}
+N 1100 2550 1140 2550 {lab=VDD}
+N 1100 2400 1100 2420 {lab=VDD}
+N 1100 2480 1100 2500 {lab=PO1}
+N 1100 2500 1100 2520 {lab=PO1}
+N 1100 2580 1100 2640 {lab=PC}
+N 1100 2640 1160 2640 {lab=PC}
+N 1160 2640 1220 2640 {lab=PC}
+N 1100 2640 1100 2700 {lab=PC}
+N 1100 2760 1100 2780 {lab=VSS}
+N 1340 2570 1380 2570 {lab=VDD}
+N 1340 2710 1380 2710 {lab=VSS}
+N 1340 2520 1340 2540 {lab=VDD}
+N 1340 2740 1340 2760 {lab=VSS}
+N 1340 2600 1340 2640 {lab=PN}
+N 1340 2640 1340 2680 {lab=PN}
+N 1300 2570 1300 2640 {lab=PC}
+N 1300 2640 1300 2710 {lab=PC}
+N 1220 2640 1300 2640 {lab=PC}
+N 1540 2570 1580 2570 {lab=VDD}
+N 1540 2710 1580 2710 {lab=VSS}
+N 1540 2520 1540 2540 {lab=VDD}
+N 1540 2740 1540 2760 {lab=VSS}
+N 1540 2600 1540 2640 {lab=PO2}
+N 1540 2640 1540 2680 {lab=PO2}
+N 1500 2570 1500 2640 {lab=PN}
+N 1500 2640 1500 2710 {lab=PN}
+N 1340 2640 1420 2640 {lab=PN}
+N 1420 2640 1500 2640 {lab=PN}
+N 1740 2570 1780 2570 {lab=VDD}
+N 1740 2710 1780 2710 {lab=VSS}
+N 1740 2520 1740 2540 {lab=VDD}
+N 1740 2740 1740 2760 {lab=VSS}
+N 1740 2600 1740 2640 {lab=POR}
+N 1740 2640 1740 2680 {lab=POR}
+N 1700 2570 1700 2640 {lab=PO2}
+N 1700 2640 1700 2710 {lab=PO2}
+N 1540 2640 1620 2640 {lab=PO2}
+N 1620 2640 1700 2640 {lab=PO2}
+N 1740 2640 1920 2640 {lab=POR}
+N 1920 2640 2040 2640 {lab=POR}
+N 1920 2700 1920 2720 {lab=VSS}
+N 0 1490 0 1510 {lab=VSS}
+N -60 1460 0 1460 {lab=VSS}
+N 40 1460 120 1460 {lab=VIN_REF}
+N 120 1360 120 1460 {lab=VIN_REF}
+N 1200 1490 1200 1510 {lab=VSS}
+N 1140 1460 1200 1460 {lab=VSS}
+N 1240 1460 1320 1460 {lab=VPARK}
+N 1320 1360 1320 1460 {lab=VPARK}
+N 0 2190 0 2210 {lab=VSS}
+N -60 2160 0 2160 {lab=VSS}
+N 40 2160 120 2160 {lab=T2}
+N 120 2060 120 2160 {lab=T2}
+N 1600 2190 1600 2210 {lab=VSS}
+N 1540 2160 1600 2160 {lab=VSS}
+N 1640 2160 1720 2160 {lab=VWELL}
+N 1720 2060 1720 2160 {lab=VWELL}
 C {iopin.sym} -1000 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1000 -160 0 0 {name=p2 lab=VSS}
 C {opin.sym} -1000 -120 0 0 {name=p3 lab=POR}
@@ -423,7 +439,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1860 660 0 0 {name=MSFAST l=1u w=5u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 1000 0 0 {name=MPLA1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 1100 0 0 {name=MPLCA1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 1260 0 0 {name=MR2A l=0.15u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 1360 0 1 {name=MR1A l=0.15u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 1360 0 1 {name=MR1A l=0.15u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1000 0 0 {name=MPLP1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1100 0 0 {name=MPLCP1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MPLP2 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -433,41 +449,41 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1100 0 0 {name=MPLCP3 l=0.3u w=6.25u ng=1 m=
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1000 0 0 {name=MPLP4 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 1100 0 0 {name=MPLCP4 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1260 0 0 {name=MR2P l=0.15u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1360 0 1 {name=MR1P l=0.15u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1600 0 0 {name=MPLW1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1700 0 0 {name=MPLCW1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1860 0 0 {name=MR2W l=0.15u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1960 0 1 {name=MR1W l=0.15u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 1600 0 0 {name=MPLT1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 1700 0 0 {name=MPLCT1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 1860 0 0 {name=MR2T l=0.15u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 1960 0 1 {name=MR1T l=0.15u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1020 1800 0 0 {name=R2 w=1e-6 l=63u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1960 0 0 {name=MKR2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 1700 0 0 {name=MPR2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1360 0 1 {name=MR1P l=0.15u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1700 0 0 {name=MPLW1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1800 0 0 {name=MPLCW1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1960 0 0 {name=MR2W l=0.15u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 2060 0 1 {name=MR1W l=0.15u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 1700 0 0 {name=MPLT1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 1800 0 0 {name=MPLCT1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 1960 0 0 {name=MR2T l=0.15u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 2060 0 1 {name=MR1T l=0.15u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1020 1900 0 0 {name=R2 w=1e-6 l=63u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2060 0 0 {name=MKR2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 1800 0 0 {name=MPR2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1960 1200 0 0 {name=CPARK model=cap_cmim w=36.4u l=36.4u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1820 1800 0 0 {name=CWELL model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1160 1890 0 0 {name=CREF2 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2120 1990 0 0 {name=CFB model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1860 0 0 {name=MFR l=20u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 2300 0 0 {name=MFA l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 2500 0 1 {name=MFAD l=1u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 2500 0 0 {name=MFB l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2300 0 1 {name=MFBD l=1u w=10u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 2300 0 0 {name=MFC l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2500 0 1 {name=MFCD l=1u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2500 0 0 {name=MFI l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2250 0 0 {name=MPO1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2350 0 0 {name=MPO2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1100 2530 0 0 {name=CPOR model=cap_cmim w=36.4u l=36.4u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2370 0 0 {name=MI1P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 2510 0 0 {name=MI1N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 2370 0 0 {name=MI2P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2510 0 0 {name=MI2N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 2370 0 0 {name=MI3P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 2510 0 0 {name=MI3N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 1900 0 0 {name=CWELL model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 1990 0 0 {name=CREF2 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2120 2090 0 0 {name=CFB model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1960 0 0 {name=MFR l=20u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 2500 0 0 {name=MFA l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 2700 0 1 {name=MFAD l=1u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 2700 0 0 {name=MFB l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2500 0 1 {name=MFBD l=1u w=10u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 2500 0 0 {name=MFC l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2700 0 1 {name=MFCD l=1u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2700 0 0 {name=MFI l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2450 0 0 {name=MPO1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2550 0 0 {name=MPO2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 2730 0 0 {name=CPOR model=cap_cmim w=36.4u l=36.4u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2570 0 0 {name=MI1P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 2710 0 0 {name=MI1N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 2570 0 0 {name=MI2P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2710 0 0 {name=MI2N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 2570 0 0 {name=MI3P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 2710 0 0 {name=MI3N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 760 1200 0 0 {name=CPV model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1920 2470 0 0 {name=CPORW model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1920 2670 0 0 {name=CPORW model=cparasitic C=50f spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 390 -120 3 0 {name=RNB w=0.5e-6 l=400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 500 -90 0 0 {name=CNB1 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 660 -90 0 0 {name=CNB2 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
@@ -482,12 +498,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 420 1000 0 0 {name=MPLA3 l=2u w=6.25u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1100 0 0 {name=MPLCA3 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1000 0 0 {name=MPLA4 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1100 0 0 {name=MPLCA4 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=MPLT2 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1700 0 0 {name=MPLCT2 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1600 0 0 {name=MPLT3 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1700 0 0 {name=MPLCT3 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1600 0 0 {name=MPLT4 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1700 0 0 {name=MPLCT4 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1700 0 0 {name=MPLT2 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=MPLCT2 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1700 0 0 {name=MPLT3 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=MPLCT3 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1700 0 0 {name=MPLT4 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1800 0 0 {name=MPLCT4 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 -200 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 280 -200 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -60 0 0 0 {name=l3 lab=VSS}
@@ -604,7 +620,6 @@ C {lab_pin.sym} 900 1170 0 1 {name=l112 lab=VIN_REF}
 C {lab_pin.sym} 40 1260 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} -60 1360 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} -40 1260 0 0 {name=l115 lab=VCNR}
-C {lab_pin.sym} 0 1410 0 0 {name=l116 lab=VSS}
 C {lab_pin.sym} 760 1250 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 1240 1000 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 1240 1100 0 1 {name=l119 lab=VDD}
@@ -630,91 +645,88 @@ C {lab_pin.sym} 2100 1170 0 1 {name=l138 lab=VPARK}
 C {lab_pin.sym} 1240 1260 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 1140 1360 0 0 {name=l140 lab=VSS}
 C {lab_pin.sym} 1160 1260 0 0 {name=l141 lab=VCNR}
-C {lab_pin.sym} 1200 1410 0 0 {name=l142 lab=VSS}
 C {lab_pin.sym} 1960 1250 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} 40 1600 0 1 {name=l144 lab=VDD}
-C {lab_pin.sym} 40 1700 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} 0 1550 0 0 {name=l146 lab=VDD}
-C {lab_pin.sym} -40 1600 0 0 {name=l147 lab=IBRF}
-C {lab_pin.sym} -40 1700 0 0 {name=l148 lab=VBPCR}
-C {lab_pin.sym} 260 1600 0 1 {name=l149 lab=VDD}
-C {lab_pin.sym} 260 1700 0 1 {name=l150 lab=VDD}
-C {lab_pin.sym} 220 1550 0 0 {name=l151 lab=VDD}
-C {lab_pin.sym} 180 1600 0 0 {name=l152 lab=IBRF}
-C {lab_pin.sym} 180 1700 0 0 {name=l153 lab=VBPCR}
-C {lab_pin.sym} 480 1600 0 1 {name=l154 lab=VDD}
-C {lab_pin.sym} 480 1700 0 1 {name=l155 lab=VDD}
-C {lab_pin.sym} 440 1550 0 0 {name=l156 lab=VDD}
-C {lab_pin.sym} 400 1600 0 0 {name=l157 lab=IBRF}
-C {lab_pin.sym} 400 1700 0 0 {name=l158 lab=VBPCR}
-C {lab_pin.sym} 700 1600 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 700 1700 0 1 {name=l160 lab=VDD}
-C {lab_pin.sym} 660 1550 0 0 {name=l161 lab=VDD}
-C {lab_pin.sym} 620 1600 0 0 {name=l162 lab=IBRF}
-C {lab_pin.sym} 620 1700 0 0 {name=l163 lab=VBPCR}
-C {lab_pin.sym} 920 1700 0 1 {name=l164 lab=VDD}
-C {lab_pin.sym} 880 1650 0 0 {name=l165 lab=VDD}
-C {lab_pin.sym} 840 1700 0 0 {name=l166 lab=NAF}
-C {lab_pin.sym} 40 1860 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} -60 1960 0 0 {name=l168 lab=VSS}
-C {lab_pin.sym} -40 1860 0 0 {name=l169 lab=VCNR}
-C {lab_pin.sym} 0 2010 0 0 {name=l170 lab=VSS}
-C {lab_pin.sym} 1060 1960 0 1 {name=l171 lab=VSS}
-C {lab_pin.sym} 980 1960 0 0 {name=l172 lab=NBF}
-C {lab_pin.sym} 1020 2010 0 0 {name=l173 lab=VSS}
-C {lab_pin.sym} 1160 1940 0 0 {name=l174 lab=VSS}
-C {lab_pin.sym} 1260 1860 0 1 {name=l175 lab=VREF2}
-C {lab_pin.sym} 1640 1600 0 1 {name=l176 lab=VDD}
-C {lab_pin.sym} 1640 1700 0 1 {name=l177 lab=VDD}
-C {lab_pin.sym} 1600 1550 0 0 {name=l178 lab=VDD}
-C {lab_pin.sym} 1560 1600 0 0 {name=l179 lab=IBRF}
-C {lab_pin.sym} 1560 1700 0 0 {name=l180 lab=VBPCR}
-C {lab_pin.sym} 1640 1860 0 1 {name=l181 lab=VSS}
-C {lab_pin.sym} 1540 1960 0 0 {name=l182 lab=VSS}
-C {lab_pin.sym} 1560 1860 0 0 {name=l183 lab=VCNR}
-C {lab_pin.sym} 1600 2010 0 0 {name=l184 lab=VSS}
-C {lab_pin.sym} 1820 1850 0 0 {name=l185 lab=VSS}
-C {lab_pin.sym} 2040 1860 0 1 {name=l186 lab=VWELL}
-C {lab_pin.sym} 2120 2040 0 0 {name=l187 lab=VSS}
-C {lab_pin.sym} 2200 1960 0 1 {name=l188 lab=VFB}
-C {lab_pin.sym} 2060 1770 0 1 {name=l189 lab=VWELL}
-C {lab_pin.sym} 40 2300 0 1 {name=l190 lab=VDD}
-C {lab_pin.sym} -60 2500 0 0 {name=l191 lab=VSS}
-C {lab_pin.sym} 180 2300 0 0 {name=l192 lab=VDD}
-C {lab_pin.sym} 280 2500 0 1 {name=l193 lab=VSS}
-C {lab_pin.sym} 520 2300 0 1 {name=l194 lab=VDD}
-C {lab_pin.sym} 420 2500 0 0 {name=l195 lab=VSS}
-C {lab_pin.sym} 760 2500 0 1 {name=l196 lab=VSS}
-C {lab_pin.sym} 0 2250 0 0 {name=l197 lab=VDD}
-C {lab_pin.sym} 240 2250 0 0 {name=l198 lab=VDD}
-C {lab_pin.sym} 480 2250 0 0 {name=l199 lab=VDD}
-C {lab_pin.sym} 0 2550 0 0 {name=l200 lab=VSS}
-C {lab_pin.sym} 240 2550 0 0 {name=l201 lab=VSS}
-C {lab_pin.sym} 480 2550 0 0 {name=l202 lab=VSS}
-C {lab_pin.sym} 720 2550 0 0 {name=l203 lab=VSS}
-C {lab_pin.sym} -40 2300 0 0 {name=l204 lab=NAF}
-C {lab_pin.sym} 300 2350 0 1 {name=l205 lab=FB1}
-C {lab_pin.sym} 720 2430 0 1 {name=l206 lab=VFB}
-C {lab_pin.sym} 1140 2250 0 1 {name=l207 lab=VDD}
-C {lab_pin.sym} 1140 2350 0 1 {name=l208 lab=VDD}
-C {lab_pin.sym} 1100 2200 0 0 {name=l209 lab=VDD}
-C {lab_pin.sym} 1060 2250 0 0 {name=l210 lab=FB1}
-C {lab_pin.sym} 1060 2350 0 0 {name=l211 lab=FB1}
-C {lab_pin.sym} 1100 2580 0 0 {name=l212 lab=VSS}
-C {lab_pin.sym} 1380 2370 0 1 {name=l213 lab=VDD}
-C {lab_pin.sym} 1380 2510 0 1 {name=l214 lab=VSS}
-C {lab_pin.sym} 1340 2320 0 0 {name=l215 lab=VDD}
-C {lab_pin.sym} 1340 2560 0 0 {name=l216 lab=VSS}
-C {lab_pin.sym} 1580 2370 0 1 {name=l217 lab=VDD}
-C {lab_pin.sym} 1580 2510 0 1 {name=l218 lab=VSS}
-C {lab_pin.sym} 1540 2320 0 0 {name=l219 lab=VDD}
-C {lab_pin.sym} 1540 2560 0 0 {name=l220 lab=VSS}
-C {lab_pin.sym} 1780 2370 0 1 {name=l221 lab=VDD}
-C {lab_pin.sym} 1780 2510 0 1 {name=l222 lab=VSS}
-C {lab_pin.sym} 1740 2320 0 0 {name=l223 lab=VDD}
-C {lab_pin.sym} 1740 2560 0 0 {name=l224 lab=VSS}
-C {lab_pin.sym} 2040 2440 0 1 {name=l225 lab=POR}
-C {lab_pin.sym} 1920 2520 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 40 1700 0 1 {name=l144 lab=VDD}
+C {lab_pin.sym} 40 1800 0 1 {name=l145 lab=VDD}
+C {lab_pin.sym} 0 1650 0 0 {name=l146 lab=VDD}
+C {lab_pin.sym} -40 1700 0 0 {name=l147 lab=IBRF}
+C {lab_pin.sym} -40 1800 0 0 {name=l148 lab=VBPCR}
+C {lab_pin.sym} 260 1700 0 1 {name=l149 lab=VDD}
+C {lab_pin.sym} 260 1800 0 1 {name=l150 lab=VDD}
+C {lab_pin.sym} 220 1650 0 0 {name=l151 lab=VDD}
+C {lab_pin.sym} 180 1700 0 0 {name=l152 lab=IBRF}
+C {lab_pin.sym} 180 1800 0 0 {name=l153 lab=VBPCR}
+C {lab_pin.sym} 480 1700 0 1 {name=l154 lab=VDD}
+C {lab_pin.sym} 480 1800 0 1 {name=l155 lab=VDD}
+C {lab_pin.sym} 440 1650 0 0 {name=l156 lab=VDD}
+C {lab_pin.sym} 400 1700 0 0 {name=l157 lab=IBRF}
+C {lab_pin.sym} 400 1800 0 0 {name=l158 lab=VBPCR}
+C {lab_pin.sym} 700 1700 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 700 1800 0 1 {name=l160 lab=VDD}
+C {lab_pin.sym} 660 1650 0 0 {name=l161 lab=VDD}
+C {lab_pin.sym} 620 1700 0 0 {name=l162 lab=IBRF}
+C {lab_pin.sym} 620 1800 0 0 {name=l163 lab=VBPCR}
+C {lab_pin.sym} 920 1800 0 1 {name=l164 lab=VDD}
+C {lab_pin.sym} 880 1750 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} 840 1800 0 0 {name=l166 lab=NAF}
+C {lab_pin.sym} 40 1960 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} -60 2060 0 0 {name=l168 lab=VSS}
+C {lab_pin.sym} -40 1960 0 0 {name=l169 lab=VCNR}
+C {lab_pin.sym} 1060 2060 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 980 2060 0 0 {name=l172 lab=NBF}
+C {lab_pin.sym} 1020 2110 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 1160 2040 0 0 {name=l174 lab=VSS}
+C {lab_pin.sym} 1260 1960 0 1 {name=l175 lab=VREF2}
+C {lab_pin.sym} 1640 1700 0 1 {name=l176 lab=VDD}
+C {lab_pin.sym} 1640 1800 0 1 {name=l177 lab=VDD}
+C {lab_pin.sym} 1600 1650 0 0 {name=l178 lab=VDD}
+C {lab_pin.sym} 1560 1700 0 0 {name=l179 lab=IBRF}
+C {lab_pin.sym} 1560 1800 0 0 {name=l180 lab=VBPCR}
+C {lab_pin.sym} 1640 1960 0 1 {name=l181 lab=VSS}
+C {lab_pin.sym} 1540 2060 0 0 {name=l182 lab=VSS}
+C {lab_pin.sym} 1560 1960 0 0 {name=l183 lab=VCNR}
+C {lab_pin.sym} 1820 1950 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 2040 1960 0 1 {name=l186 lab=VWELL}
+C {lab_pin.sym} 2120 2140 0 0 {name=l187 lab=VSS}
+C {lab_pin.sym} 2200 2060 0 1 {name=l188 lab=VFB}
+C {lab_pin.sym} 2060 1870 0 1 {name=l189 lab=VWELL}
+C {lab_pin.sym} 40 2500 0 1 {name=l190 lab=VDD}
+C {lab_pin.sym} -60 2700 0 0 {name=l191 lab=VSS}
+C {lab_pin.sym} 180 2500 0 0 {name=l192 lab=VDD}
+C {lab_pin.sym} 280 2700 0 1 {name=l193 lab=VSS}
+C {lab_pin.sym} 520 2500 0 1 {name=l194 lab=VDD}
+C {lab_pin.sym} 420 2700 0 0 {name=l195 lab=VSS}
+C {lab_pin.sym} 760 2700 0 1 {name=l196 lab=VSS}
+C {lab_pin.sym} 0 2450 0 0 {name=l197 lab=VDD}
+C {lab_pin.sym} 240 2450 0 0 {name=l198 lab=VDD}
+C {lab_pin.sym} 480 2450 0 0 {name=l199 lab=VDD}
+C {lab_pin.sym} 0 2750 0 0 {name=l200 lab=VSS}
+C {lab_pin.sym} 240 2750 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 480 2750 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 720 2750 0 0 {name=l203 lab=VSS}
+C {lab_pin.sym} -40 2500 0 0 {name=l204 lab=NAF}
+C {lab_pin.sym} 300 2550 0 1 {name=l205 lab=FB1}
+C {lab_pin.sym} 720 2630 0 1 {name=l206 lab=VFB}
+C {lab_pin.sym} 1140 2450 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 1140 2550 0 1 {name=l208 lab=VDD}
+C {lab_pin.sym} 1100 2400 0 0 {name=l209 lab=VDD}
+C {lab_pin.sym} 1060 2450 0 0 {name=l210 lab=FB1}
+C {lab_pin.sym} 1060 2550 0 0 {name=l211 lab=FB1}
+C {lab_pin.sym} 1100 2780 0 0 {name=l212 lab=VSS}
+C {lab_pin.sym} 1380 2570 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 1380 2710 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} 1340 2520 0 0 {name=l215 lab=VDD}
+C {lab_pin.sym} 1340 2760 0 0 {name=l216 lab=VSS}
+C {lab_pin.sym} 1580 2570 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} 1580 2710 0 1 {name=l218 lab=VSS}
+C {lab_pin.sym} 1540 2520 0 0 {name=l219 lab=VDD}
+C {lab_pin.sym} 1540 2760 0 0 {name=l220 lab=VSS}
+C {lab_pin.sym} 1780 2570 0 1 {name=l221 lab=VDD}
+C {lab_pin.sym} 1780 2710 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 1740 2520 0 0 {name=l223 lab=VDD}
+C {lab_pin.sym} 1740 2760 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 2040 2640 0 1 {name=l225 lab=POR}
+C {lab_pin.sym} 1920 2720 0 0 {name=l226 lab=VSS}
 C {lab_wire.sym} 980 -100 0 0 {name=w2 lab=SU}
 C {lab_wire.sym} 0 350 0 0 {name=w3 lab=PDCR}
 C {lab_wire.sym} -80 480 0 0 {name=w4 lab=IBR}
@@ -736,20 +748,36 @@ C {lab_wire.sym} 1420 1050 0 0 {name=w19 lab=SLP2}
 C {lab_wire.sym} 1640 1050 0 0 {name=w20 lab=SLP3}
 C {lab_wire.sym} 1860 1050 0 0 {name=w21 lab=SLP4}
 C {lab_wire.sym} 1200 1310 0 0 {name=w22 lab=DRP}
-C {lab_wire.sym} 0 1650 0 0 {name=w23 lab=SLT1}
-C {lab_wire.sym} 330 1770 0 0 {name=w24 lab=T2}
-C {lab_wire.sym} 220 1650 0 0 {name=w25 lab=SLT2}
-C {lab_wire.sym} 440 1650 0 0 {name=w26 lab=SLT3}
-C {lab_wire.sym} 660 1650 0 0 {name=w27 lab=SLT4}
-C {lab_wire.sym} 0 1910 0 0 {name=w28 lab=DRT}
-C {lab_wire.sym} 1600 1650 0 0 {name=w29 lab=SLW1}
-C {lab_wire.sym} 1600 1910 0 0 {name=w30 lab=DRW}
-C {lab_wire.sym} 130 2500 0 0 {name=w31 lab=FA}
-C {lab_wire.sym} 610 2500 0 0 {name=w32 lab=FC}
-C {lab_wire.sym} 1100 2300 0 0 {name=w33 lab=PO1}
-C {lab_wire.sym} 1160 2440 0 0 {name=w34 lab=PC}
-C {lab_wire.sym} 1420 2440 0 0 {name=w35 lab=PN}
-C {lab_wire.sym} 1620 2440 0 0 {name=w36 lab=PO2}
+C {lab_wire.sym} 0 1750 0 0 {name=w23 lab=SLT1}
+C {lab_wire.sym} 330 1870 0 0 {name=w24 lab=T2}
+C {lab_wire.sym} 220 1750 0 0 {name=w25 lab=SLT2}
+C {lab_wire.sym} 440 1750 0 0 {name=w26 lab=SLT3}
+C {lab_wire.sym} 660 1750 0 0 {name=w27 lab=SLT4}
+C {lab_wire.sym} 0 2010 0 0 {name=w28 lab=DRT}
+C {lab_wire.sym} 1600 1750 0 0 {name=w29 lab=SLW1}
+C {lab_wire.sym} 1600 2010 0 0 {name=w30 lab=DRW}
+C {lab_wire.sym} 130 2700 0 0 {name=w31 lab=FA}
+C {lab_wire.sym} 610 2700 0 0 {name=w32 lab=FC}
+C {lab_wire.sym} 1100 2500 0 0 {name=w33 lab=PO1}
+C {lab_wire.sym} 1160 2640 0 0 {name=w34 lab=PC}
+C {lab_wire.sym} 1420 2640 0 0 {name=w35 lab=PN}
+C {lab_wire.sym} 1620 2640 0 0 {name=w36 lab=PO2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 1460 0 1 {name=MR1A2 l=0.15u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 1460 0 0 {name=l227 lab=VSS}
+C {lab_pin.sym} 0 1510 0 0 {name=l228 lab=VSS}
+C {lab_wire.sym} 0 1410 0 0 {name=w37 lab=SRA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1460 0 1 {name=MR1P2 l=0.15u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1460 0 0 {name=l229 lab=VSS}
+C {lab_pin.sym} 1200 1510 0 0 {name=l230 lab=VSS}
+C {lab_wire.sym} 1200 1410 0 0 {name=w38 lab=SRP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 2160 0 1 {name=MR1T2 l=0.15u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 2160 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 0 2210 0 0 {name=l232 lab=VSS}
+C {lab_wire.sym} 0 2110 0 0 {name=w39 lab=SRT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 2160 0 1 {name=MR1W2 l=0.15u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 2160 0 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 1600 2210 0 0 {name=l234 lab=VSS}
+C {lab_wire.sym} 1600 2110 0 0 {name=w40 lab=SRW}
 T {core, 10 uA} 300 40 0 0 0.2 0.2 {}
 T {4 x MN1} -160 60 0 0 0.2 0.2 {}
 T {sets g_m of MN2} 100 160 0 0 0.2 0.2 {}
@@ -770,32 +798,32 @@ T {IB_CSA, 2 units} 800 410 0 0 0.2 0.2 {}
 T {wire} 775 1240 0 0 0.2 0.2 {}
 T {VIN_REF, 4 x 12.5 uA, copies of MS1 fingers} -60 900 0 0 0.2 0.2 {}
 T {copy of M2, 4 fingers} -250 1220 0 0 0.2 0.2 {}
-T {copy of M1, 4 fingers,
-quieter reference} -250 1400 0 0 0.2 0.2 {}
+T {copy of M1 at 1/20, two stacked
+8-finger units, quieter reference} -250 1410 0 0 0.2 0.2 {}
 T {2 pF} 1975 1250 0 0 0.2 0.2 {}
 T {VPARK, 50 uA, 0.5 mS} 1140 900 0 0 0.2 0.2 {}
 T {copy of M2} 1030 1220 0 0 0.2 0.2 {}
-T {copy of M1} 1030 1400 0 0 0.2 0.2 {}
-T {VREF2 leg, 4 x 12.5 uA} -60 1500 0 0 0.2 0.2 {}
-T {copy of M2, 4 fingers} -250 1820 0 0 0.2 0.2 {}
-T {copy of M1, 4 fingers,
-low flicker} -250 2000 0 0 0.2 0.2 {}
-T {R2 current} 900 1620 0 0 0.2 0.2 {}
-T {0.18 V at 10 uA} 890 1790 0 0 0.2 0.2 {}
+T {copy of M1 at 1/20} 1030 1410 0 0 0.2 0.2 {}
+T {VREF2 leg, 4 x 12.5 uA} -60 1600 0 0 0.2 0.2 {}
+T {copy of M2, 4 fingers} -250 1920 0 0 0.2 0.2 {}
+T {copy of M1 at 1/20, two stacked
+8-finger units, low flicker} -250 2110 0 0 0.2 0.2 {}
+T {R2 current} 900 1720 0 0 0.2 0.2 {}
+T {0.18 V at 10 uA} 890 1890 0 0 0.2 0.2 {}
 T {2 um long for low flicker,
-VREF2 follows its noise with R2} 1080 2000 0 0 0.2 0.2 {}
-T {VWELL, 12.5 uA} 1540 1500 0 0 0.2 0.2 {}
-T {copy of M2} 1430 1820 0 0 0.2 0.2 {}
-T {copy of M1} 1430 2000 0 0 0.2 0.2 {}
-T {copies of M_F as fingers} 2060 1820 0 0 0.2 0.2 {}
+VREF2 follows its noise with R2} 1080 2100 0 0 0.2 0.2 {}
+T {VWELL, 12.5 uA} 1540 1600 0 0 0.2 0.2 {}
+T {copy of M2} 1430 1920 0 0 0.2 0.2 {}
+T {copy of M1 at 1/80} 1430 2110 0 0 0.2 0.2 {}
+T {copies of M_F as fingers} 2060 1920 0 0 0.2 0.2 {}
 T {divide by 20,
-0.5 um fingers} -200 2560 0 0 0.2 0.2 {}
-T {divide by 20} 200 2170 0 0 0.2 0.2 {}
-T {divide by 4} 440 2610 0 0 0.2 0.2 {}
-T {6 nA} 780 2550 0 0 0.2 0.2 {}
-T {12 nA, POR about 100 us} 1160 2170 0 0 0.2 0.2 {}
-T {2 pF} 1115 2580 0 0 0.2 0.2 {}
-T {POR buffer, L 1 um: a slow edge on the reset switches} 1260 2250 0 0 0.2 0.2 {}
+0.5 um fingers} -200 2760 0 0 0.2 0.2 {}
+T {divide by 20} 200 2370 0 0 0.2 0.2 {}
+T {divide by 4} 440 2810 0 0 0.2 0.2 {}
+T {6 nA} 780 2750 0 0 0.2 0.2 {}
+T {12 nA, POR about 100 us} 1160 2370 0 0 0.2 0.2 {}
+T {2 pF} 1115 2780 0 0 0.2 0.2 {}
+T {POR buffer, L 1 um: a slow edge on the reset switches} 1260 2450 0 0 0.2 0.2 {}
 T {POR line to the CSA and the eight
-injection units, wire} 1840 2550 0 0 0.2 0.2 {}
+injection units, wire} 1840 2750 0 0 0.2 0.2 {}
 T {bias: constant-gm reference, start-up, current outputs, reference legs and power-on pulse} -1000 -420 0 0 0.4 0.4 {}

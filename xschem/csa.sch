@@ -26,7 +26,6 @@ N 680 -100 680 -130 {lab=VDD}
 N 680 -300 680 -270 {lab=VSS}
 N 680 -420 680 -450 {lab=VDD}
 N 1500 -240 1500 -270 {lab=VDD}
-N 1020 80 1020 110 {lab=VSS}
 N 1020 -440 1020 -470 {lab=VDD}
 N 1020 -470 1020 -500 {lab=VDD}
 N 1020 -410 1020 -340 {lab=S3}
@@ -36,7 +35,8 @@ N 1020 -160 1020 -110 {lab=OUT}
 N 1020 -50 1020 0 {lab=D1}
 N 1020 0 1020 20 {lab=D1}
 N 1020 20 1020 50 {lab=D1}
-N 1020 110 1020 140 {lab=VSS}
+N 1020 110 1020 150 {lab=S1A}
+N 1020 210 1020 240 {lab=VSS}
 N 1020 -160 1360 -160 {lab=OUT}
 N 1020 0 1500 0 {lab=D1}
 N 1500 -50 1500 0 {lab=D1}
@@ -261,11 +261,17 @@ T {n cascode, 0.15 mA} 1100 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 -80 0 0 {name=l7 lab=CASN}
 C {lab_pin.sym} 1020 -80 0 1 {name=l8 lab=VSS}
 C {lab_wire.sym} 1160 0 0 0 {name=w2 lab=D1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 80 0 0 {name=M1 l=0.15u w=80u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input, 1.0 mA, 1 um fingers
-The short L keeps V_GS up at ff 85 C.} 1100 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 80 0 0 {name=M1A l=0.15u w=160u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input M1, 1.0 mA, two stacked 160 x 1 um
+Short units keep V_GS up at ff 85 C, and
+the stack gives four times the gate area.} 1100 15 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 80 0 0 {name=l9 lab=IN}
-C {lab_pin.sym} 1020 140 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 1020 80 0 1 {name=l106 lab=VSS}
+C {lab_wire.sym} 1020 130 0 0 {name=w23 lab=S1A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=M1B l=0.15u w=160u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 180 0 0 {name=l107 lab=IN}
+C {lab_pin.sym} 1020 180 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 1020 240 0 0 {name=l11 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -240 0 0 {name=MS1 l=2u w=425u ng=85 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {splitter, 0.85 mA
 The long L keeps its gm under gm1/3.} 1600 -270 0 0 0.2 0.2 {}
