@@ -3,7 +3,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * bias and amplifier
-xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
+xbias VDD VSS POR VIN_REF VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
 cdet IN VSS 2p
 xcsa VDD VSS IN FB OUT POR VFB VWELL BOOSTN CASN BOOSTP CASP IB_CSA VBPF VBP4 VBP4F csa
 xcsa_filter VDD VSS IB_CSA VBPF VBP4 VBP4F csa_filter

@@ -6,7 +6,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * bias, charge amplifier with detector, pole-zero network, fast shaper
-xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
+xbias VDD VSS POR VIN_REF VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
 xcsa VDD VSS IN IN CSA_OUT POR VFB VWELL BN BN BP BP IB_CSA VBPF VBP4 VBP4F csa
 xcsa_filter VDD VSS IB_CSA VBPF VBP4 VBP4F csa_filter
 cdet IN VSS 2p

@@ -10,7 +10,7 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5
 
 * channel as in pudex, with the bias lines through ammeters
-xbias vdd 0 por vin_ref vref2 vpark vfb vwell ib_csa_b ib_diff_b ib_bt1_b ib_bt2_b ib_fast_b bias
+xbias vdd 0 por vin_ref vpark vfb vwell ib_csa_b ib_diff_b ib_bt1_b ib_bt2_b ib_fast_b bias
 vib_csa ib_csa ib_csa_b 0
 vib_diff ib_diff ib_diff_b 0
 vib_bt1 ib_bt1 ib_bt1_b 0

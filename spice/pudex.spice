@@ -3,7 +3,7 @@
 .subckt pudex VDD VSS IN SLOW_OUT FAST_OUT VINJH VINJL PARK INJ0 INJ1 INJ2 INJ3 INJ4 INJ5 INJ6 INJ7
 
 * references and bias currents
-xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
+xbias VDD VSS POR VIN_REF VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
 
 * charge amplifier, every loop closed
 xcsa VDD VSS IN IN CSA_OUT POR VFB VWELL BOOST_N BOOST_N BOOST_P BOOST_P IB_CSA VBPF VBP4 VBP4F csa

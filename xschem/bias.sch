@@ -71,7 +71,6 @@ N 1660 -120 1660 -80 {lab=VCNR}
 N 1660 -80 1660 -30 {lab=VCNR}
 N 1620 -80 1660 -80 {lab=VCNR}
 N 1620 -80 1620 0 {lab=VCNR}
-N 1660 30 1660 50 {lab=VSS}
 N 1660 -120 1720 -120 {lab=VCNR}
 N -60 300 0 300 {lab=VDD}
 N 0 400 40 400 {lab=VDD}
@@ -221,55 +220,6 @@ N 1200 1390 1200 1430 {lab=SRP}
 N 1240 1360 1320 1360 {lab=VPARK}
 N 1320 1170 1320 1360 {lab=VPARK}
 N 1960 1230 1960 1250 {lab=VSS}
-N 0 1700 40 1700 {lab=VDD}
-N 0 1800 40 1800 {lab=VDD}
-N 0 1650 0 1670 {lab=VDD}
-N 0 1730 0 1750 {lab=SLT1}
-N 0 1750 0 1770 {lab=SLT1}
-N 0 1830 0 1870 {lab=T2}
-N 220 1700 260 1700 {lab=VDD}
-N 220 1800 260 1800 {lab=VDD}
-N 220 1650 220 1670 {lab=VDD}
-N 220 1730 220 1750 {lab=SLT2}
-N 220 1750 220 1770 {lab=SLT2}
-N 220 1830 220 1870 {lab=T2}
-N 440 1700 480 1700 {lab=VDD}
-N 440 1800 480 1800 {lab=VDD}
-N 440 1650 440 1670 {lab=VDD}
-N 440 1730 440 1750 {lab=SLT3}
-N 440 1750 440 1770 {lab=SLT3}
-N 440 1830 440 1870 {lab=T2}
-N 660 1700 700 1700 {lab=VDD}
-N 660 1800 700 1800 {lab=VDD}
-N 660 1650 660 1670 {lab=VDD}
-N 660 1730 660 1750 {lab=SLT4}
-N 660 1750 660 1770 {lab=SLT4}
-N 660 1830 660 1870 {lab=T2}
-N 880 1800 920 1800 {lab=VDD}
-N 880 1750 880 1770 {lab=VDD}
-N 880 1830 880 1870 {lab=T2}
-N 0 1870 120 1870 {lab=T2}
-N 120 1870 220 1870 {lab=T2}
-N 220 1870 330 1870 {lab=T2}
-N 330 1870 440 1870 {lab=T2}
-N 440 1870 660 1870 {lab=T2}
-N 660 1870 880 1870 {lab=T2}
-N 880 1870 1020 1870 {lab=T2}
-N 0 1960 40 1960 {lab=VSS}
-N -60 2060 0 2060 {lab=VSS}
-N 0 1870 0 1930 {lab=T2}
-N 0 1990 0 2010 {lab=DRT}
-N 0 2010 0 2030 {lab=DRT}
-N 0 2090 0 2130 {lab=SRT}
-N 40 2060 120 2060 {lab=T2}
-N 120 1870 120 2060 {lab=T2}
-N 1020 2060 1060 2060 {lab=VSS}
-N 1020 1930 1020 1960 {lab=VREF2}
-N 1020 1960 1020 2030 {lab=VREF2}
-N 1020 2090 1020 2110 {lab=VSS}
-N 1020 1960 1160 1960 {lab=VREF2}
-N 1160 1960 1260 1960 {lab=VREF2}
-N 1160 2020 1160 2040 {lab=VSS}
 N 1600 1700 1640 1700 {lab=VDD}
 N 1600 1800 1640 1800 {lab=VDD}
 N 1600 1650 1600 1670 {lab=VDD}
@@ -384,19 +334,24 @@ N 1200 1490 1200 1510 {lab=VSS}
 N 1140 1460 1200 1460 {lab=VSS}
 N 1240 1460 1320 1460 {lab=VPARK}
 N 1320 1360 1320 1460 {lab=VPARK}
-N 0 2190 0 2210 {lab=VSS}
-N -60 2160 0 2160 {lab=VSS}
-N 40 2160 120 2160 {lab=T2}
-N 120 2060 120 2160 {lab=T2}
 N 1600 2190 1600 2210 {lab=VSS}
 N 1540 2160 1600 2160 {lab=VSS}
 N 1640 2160 1720 2160 {lab=VWELL}
 N 1720 2060 1720 2160 {lab=VWELL}
+N 1660 30 1660 70 {lab=N5A}
+N 1660 130 1660 170 {lab=N5B}
+N 1660 230 1660 270 {lab=N5C}
+N 1660 330 1660 350 {lab=VSS}
+N 1620 0 1620 100 {lab=VCNR}
+N 1620 100 1620 200 {lab=VCNR}
+N 1620 200 1620 300 {lab=VCNR}
+N 1660 100 1700 100 {lab=VSS}
+N 1660 200 1700 200 {lab=VSS}
+N 1660 300 1700 300 {lab=VSS}
 C {iopin.sym} -1000 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1000 -160 0 0 {name=p2 lab=VSS}
 C {opin.sym} -1000 -120 0 0 {name=p3 lab=POR}
 C {opin.sym} -1000 -80 0 0 {name=p4 lab=VIN_REF}
-C {opin.sym} -1000 -40 0 0 {name=p5 lab=VREF2}
 C {opin.sym} -1000 0 0 0 {name=p6 lab=VPARK}
 C {opin.sym} -1000 40 0 0 {name=p7 lab=VFB}
 C {opin.sym} -1000 80 0 0 {name=p8 lab=VWELL}
@@ -405,37 +360,37 @@ C {iopin.sym} -1000 160 0 0 {name=p10 lab=IB_DIFF}
 C {iopin.sym} -1000 200 0 0 {name=p11 lab=IB_BT1}
 C {iopin.sym} -1000 240 0 0 {name=p12 lab=IB_BT2}
 C {iopin.sym} -1000 280 0 0 {name=p13 lab=IB_FAST}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=MN1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 0 0 1 {name=MN2 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=MN1 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 0 0 1 {name=MN2 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=RS w=1e-6 l=29u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -200 0 1 {name=MP1 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -200 0 0 {name=MP2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -200 0 1 {name=MP1 l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -200 0 0 {name=MP2 l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -200 0 0 {name=MSU1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=MSU2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=MSU2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -100 0 0 {name=MSU3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -200 0 0 {name=MPB l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -200 0 0 {name=MPB l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 0 0 0 {name=MNBC l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -200 0 0 {name=MPCN l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 0 0 0 {name=MN5R l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -200 0 0 {name=MPCN l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 0 0 0 {name=MN5R l=0.15u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 560 0 0 {name=MKCSA1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 660 0 0 {name=MSCSA1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 660 0 0 {name=MSCSA1 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 560 0 0 {name=MKCSA2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 660 0 0 {name=MSCSA2 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 660 0 0 {name=MSCSA2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 560 0 0 {name=MKR l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 660 0 0 {name=MSR l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 660 0 0 {name=MSR l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 560 0 0 {name=MKRC l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 660 0 0 {name=MSRC l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 660 0 0 {name=MSRC l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 300 0 1 {name=MPDR l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 400 0 0 {name=MPDCR l=0.3u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPCR l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 0 {name=MKDIFF l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=MSDIFF l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=MSDIFF l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 560 0 0 {name=MKBT1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 660 0 0 {name=MSBT1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 660 0 0 {name=MSBT1 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 560 0 0 {name=MKBT2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 660 0 0 {name=MSBT2 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 660 0 0 {name=MSBT2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 560 0 0 {name=MKFAST l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 660 0 0 {name=MSFAST l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 660 0 0 {name=MSFAST l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 1000 0 0 {name=MPLA1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 1100 0 0 {name=MPLCA1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 1260 0 0 {name=MR2A l=0.15u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -454,19 +409,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1700 0 0 {name=MPLW1 l=2u w=6.25u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1800 0 0 {name=MPLCW1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1960 0 0 {name=MR2W l=0.15u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 2060 0 1 {name=MR1W l=0.15u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 1700 0 0 {name=MPLT1 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 1800 0 0 {name=MPLCT1 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 1960 0 0 {name=MR2T l=0.15u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 2060 0 1 {name=MR1T l=0.15u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1020 1900 0 0 {name=R2 w=1e-6 l=63u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2060 0 0 {name=MKR2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 1800 0 0 {name=MPR2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1960 1200 0 0 {name=CPARK model=cap_cmim w=36.4u l=36.4u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1820 1900 0 0 {name=CWELL model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1160 1990 0 0 {name=CREF2 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2120 2090 0 0 {name=CFB model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1960 0 0 {name=MFR l=20u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 2500 0 0 {name=MFA l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 2500 0 0 {name=MFA l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 2700 0 1 {name=MFAD l=1u w=10u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 2700 0 0 {name=MFB l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2500 0 1 {name=MFBD l=1u w=10u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -498,12 +445,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 420 1000 0 0 {name=MPLA3 l=2u w=6.25u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1100 0 0 {name=MPLCA3 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1000 0 0 {name=MPLA4 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1100 0 0 {name=MPLCA4 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1700 0 0 {name=MPLT2 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=MPLCT2 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1700 0 0 {name=MPLT3 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=MPLCT3 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1700 0 0 {name=MPLT4 l=2u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1800 0 0 {name=MPLCT4 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 -200 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 280 -200 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -60 0 0 0 {name=l3 lab=VSS}
@@ -540,7 +481,6 @@ C {lab_pin.sym} 1700 -200 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 1700 0 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1660 -250 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 1620 -200 0 0 {name=l35 lab=NAF}
-C {lab_pin.sym} 1660 50 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 1720 -120 0 1 {name=l37 lab=VCNR}
 C {lab_pin.sym} -60 300 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 40 400 0 1 {name=l39 lab=VDD}
@@ -646,37 +586,6 @@ C {lab_pin.sym} 1240 1260 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 1140 1360 0 0 {name=l140 lab=VSS}
 C {lab_pin.sym} 1160 1260 0 0 {name=l141 lab=VCNR}
 C {lab_pin.sym} 1960 1250 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} 40 1700 0 1 {name=l144 lab=VDD}
-C {lab_pin.sym} 40 1800 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} 0 1650 0 0 {name=l146 lab=VDD}
-C {lab_pin.sym} -40 1700 0 0 {name=l147 lab=IBRF}
-C {lab_pin.sym} -40 1800 0 0 {name=l148 lab=VBPCR}
-C {lab_pin.sym} 260 1700 0 1 {name=l149 lab=VDD}
-C {lab_pin.sym} 260 1800 0 1 {name=l150 lab=VDD}
-C {lab_pin.sym} 220 1650 0 0 {name=l151 lab=VDD}
-C {lab_pin.sym} 180 1700 0 0 {name=l152 lab=IBRF}
-C {lab_pin.sym} 180 1800 0 0 {name=l153 lab=VBPCR}
-C {lab_pin.sym} 480 1700 0 1 {name=l154 lab=VDD}
-C {lab_pin.sym} 480 1800 0 1 {name=l155 lab=VDD}
-C {lab_pin.sym} 440 1650 0 0 {name=l156 lab=VDD}
-C {lab_pin.sym} 400 1700 0 0 {name=l157 lab=IBRF}
-C {lab_pin.sym} 400 1800 0 0 {name=l158 lab=VBPCR}
-C {lab_pin.sym} 700 1700 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 700 1800 0 1 {name=l160 lab=VDD}
-C {lab_pin.sym} 660 1650 0 0 {name=l161 lab=VDD}
-C {lab_pin.sym} 620 1700 0 0 {name=l162 lab=IBRF}
-C {lab_pin.sym} 620 1800 0 0 {name=l163 lab=VBPCR}
-C {lab_pin.sym} 920 1800 0 1 {name=l164 lab=VDD}
-C {lab_pin.sym} 880 1750 0 0 {name=l165 lab=VDD}
-C {lab_pin.sym} 840 1800 0 0 {name=l166 lab=NAF}
-C {lab_pin.sym} 40 1960 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} -60 2060 0 0 {name=l168 lab=VSS}
-C {lab_pin.sym} -40 1960 0 0 {name=l169 lab=VCNR}
-C {lab_pin.sym} 1060 2060 0 1 {name=l171 lab=VSS}
-C {lab_pin.sym} 980 2060 0 0 {name=l172 lab=NBF}
-C {lab_pin.sym} 1020 2110 0 0 {name=l173 lab=VSS}
-C {lab_pin.sym} 1160 2040 0 0 {name=l174 lab=VSS}
-C {lab_pin.sym} 1260 1960 0 1 {name=l175 lab=VREF2}
 C {lab_pin.sym} 1640 1700 0 1 {name=l176 lab=VDD}
 C {lab_pin.sym} 1640 1800 0 1 {name=l177 lab=VDD}
 C {lab_pin.sym} 1600 1650 0 0 {name=l178 lab=VDD}
@@ -748,12 +657,6 @@ C {lab_wire.sym} 1420 1050 0 0 {name=w19 lab=SLP2}
 C {lab_wire.sym} 1640 1050 0 0 {name=w20 lab=SLP3}
 C {lab_wire.sym} 1860 1050 0 0 {name=w21 lab=SLP4}
 C {lab_wire.sym} 1200 1310 0 0 {name=w22 lab=DRP}
-C {lab_wire.sym} 0 1750 0 0 {name=w23 lab=SLT1}
-C {lab_wire.sym} 330 1870 0 0 {name=w24 lab=T2}
-C {lab_wire.sym} 220 1750 0 0 {name=w25 lab=SLT2}
-C {lab_wire.sym} 440 1750 0 0 {name=w26 lab=SLT3}
-C {lab_wire.sym} 660 1750 0 0 {name=w27 lab=SLT4}
-C {lab_wire.sym} 0 2010 0 0 {name=w28 lab=DRT}
 C {lab_wire.sym} 1600 1750 0 0 {name=w29 lab=SLW1}
 C {lab_wire.sym} 1600 2010 0 0 {name=w30 lab=DRW}
 C {lab_wire.sym} 130 2700 0 0 {name=w31 lab=FA}
@@ -770,14 +673,18 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1460 0 1 {name=MR1P2 l=0.15u w=8u ng=8 m=1 m
 C {lab_pin.sym} 1140 1460 0 0 {name=l229 lab=VSS}
 C {lab_pin.sym} 1200 1510 0 0 {name=l230 lab=VSS}
 C {lab_wire.sym} 1200 1410 0 0 {name=w38 lab=SRP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 2160 0 1 {name=MR1T2 l=0.15u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -60 2160 0 0 {name=l231 lab=VSS}
 C {lab_pin.sym} 0 2210 0 0 {name=l232 lab=VSS}
-C {lab_wire.sym} 0 2110 0 0 {name=w39 lab=SRT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 2160 0 1 {name=MR1W2 l=0.15u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 2160 0 0 {name=l233 lab=VSS}
 C {lab_pin.sym} 1600 2210 0 0 {name=l234 lab=VSS}
 C {lab_wire.sym} 1600 2110 0 0 {name=w40 lab=SRW}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 100 0 0 {name=MN5RB l=0.15u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 100 0 1 {name=l5r0 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 200 0 0 {name=MN5RC l=0.15u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 200 0 1 {name=l5r1 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 300 0 0 {name=MN5RD l=0.15u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 300 0 1 {name=l5r2 lab=VSS}
+C {lab_pin.sym} 1660 350 0 0 {name=l5r3 lab=VSS}
 T {core, 10 uA} 300 40 0 0 0.2 0.2 {}
 T {4 x MN1} -160 60 0 0 0.2 0.2 {}
 T {sets g_m of MN2} 100 160 0 0 0.2 0.2 {}
@@ -787,7 +694,6 @@ and 20 pF, 4 us} 480 -220 0 0 0.2 0.2 {}
 T {weak pull-up} 980 -260 0 0 0.2 0.2 {}
 T {kick} 1160 -40 0 0 0.2 0.2 {}
 T {cascode gate diode} 1300 70 0 0 0.2 0.2 {}
-T {copy of M5} 1620 70 0 0 0.2 0.2 {}
 T {reference legs filter,
 10 pF to VDD} -420 520 0 0 0.2 0.2 {}
 T {copy of MPD} 130 290 0 0 0.2 0.2 {}
@@ -804,14 +710,6 @@ T {2 pF} 1975 1250 0 0 0.2 0.2 {}
 T {VPARK, 50 uA, 0.5 mS} 1140 900 0 0 0.2 0.2 {}
 T {copy of M2} 1030 1220 0 0 0.2 0.2 {}
 T {copy of M1 at 1/20} 1030 1410 0 0 0.2 0.2 {}
-T {VREF2 leg, 4 x 12.5 uA} -60 1600 0 0 0.2 0.2 {}
-T {copy of M2, 4 fingers} -250 1920 0 0 0.2 0.2 {}
-T {copy of M1 at 1/20, two stacked
-8-finger units, low flicker} -250 2110 0 0 0.2 0.2 {}
-T {R2 current} 900 1720 0 0 0.2 0.2 {}
-T {0.18 V at 10 uA} 890 1890 0 0 0.2 0.2 {}
-T {2 um long for low flicker,
-VREF2 follows its noise with R2} 1080 2100 0 0 0.2 0.2 {}
 T {VWELL, 12.5 uA} 1540 1600 0 0 0.2 0.2 {}
 T {copy of M2} 1430 1920 0 0 0.2 0.2 {}
 T {copy of M1 at 1/80} 1430 2110 0 0 0.2 0.2 {}
@@ -827,3 +725,5 @@ T {POR buffer, L 1 um: a slow edge on the reset switches} 1260 2450 0 0 0.2 0.2 
 T {POR line to the CSA and the eight
 injection units, wire} 1840 2750 0 0 0.2 0.2 {}
 T {bias: constant-gm reference, start-up, current outputs, reference legs and power-on pulse} -1000 -420 0 0 0.4 0.4 {}
+T {copy of M5, four stacked 4-finger stages,
+the area against flicker on VCNR} 1720 140 0 0 0.2 0.2 {}

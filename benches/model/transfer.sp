@@ -5,7 +5,7 @@ rsupply SUPPLY VDD 0.5
 vss VSS 0 0
 
 * bias
-xbias VDD VSS POR VIN_REF VREF2 VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
+xbias VDD VSS POR VIN_REF VPARK VFB VWELL IB_CSA IB_DIFF IB_BT1 IB_BT2 IB_FAST bias
 
 * detector, parked injection units
 cdet IN VSS 2p
