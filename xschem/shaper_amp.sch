@@ -143,7 +143,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -40 0 0 {name=MN10 l=1u w=8u ng=2 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 80 0 1 {name=MN7 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 80 0 0 {name=MN8 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=MP7 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 60 0 0 {name=MN11 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 60 0 0 {name=MN11 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1400 280 3 0 {name=RZ w=1e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1580 280 3 0 {name=CC model=cap_cmim w=34.0e-6 l=34.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -880 -250 0 0 {name=CB1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
@@ -250,8 +250,9 @@ T {wire} 950 -160 0 0 0.2 0.2 {}
 T {wire} 495 -20 0 0 0.2 0.2 {}
 T {wire} 1395 -30 0 0 0.2 0.2 {}
 T {wire} 1775 50 0 0 0.2 0.2 {}
-T {output stage, 76 uA} 1560 -190 0 0 0.2 0.2 {}
-T {output sink 76 uA} 1560 120 0 0 0.2 0.2 {}
+T {output stage, 150 uA} 1560 -190 0 0 0.2 0.2 {}
+T {output sink 150 uA, which bt1 needs to fall
+at its pulse slope into 22 pF} 1560 120 0 0 0.2 0.2 {}
 T {Miller zero, 5 kOhm} 1340 320 0 0 0.2 0.2 {}
 T {Miller capacitor, 1.73 pF, for the g_m and gate capacitance of the pair} 1540 320 0 0 0.2 0.2 {}
 T {shaper_amp: folded cascode with a common-source output stage} -1300 -500 0 0 0.4 0.4 {}
