@@ -187,20 +187,22 @@ pattern carries no park error at all.
      - A pattern fired again at once piles its charge onto C_F.
      - serious
      - The sequencer holds TM_BUSY through a cool-down of 8192 cycles (819 us at 10 MHz). With R_F
-       now 234 MOhm at the slow corner, five tau_F is about 580 us, more than the planned 1024
+       now 191 MOhm at the slow corner, five tau_F is about 530 us, more than the planned 1024
        cycles. TM_FIRE and TM_LOAD are ignored while TM_BUSY is high.
      - ``logic`` bench (cool-down at the real parameters, TM_FIRE and TM_LOAD while busy), ``make
        testmode-records`` (1100 at 40 fC fired twice)
    * - V2
      - Long bias filters break the start-up rows.
      - serious
-     - No bias filter was lengthened, so no POR switch was needed.
+     - The one line filtered below 1 kHz, REFS at 790 Hz, has a POR transmission gate across its
+       4 MOhm resistor, so REFS follows VIN_REF while the bias starts.
      - ``startup`` bench
    * - V3
      - The differentiator's swing leaves little room for more gain.
      - minor
-     - The differentiator's gain was not raised, so its swing is unchanged.
-     - ``linearity`` bench at the slow corner (INL 0.27 %FS)
+     - The differentiator's gain rose from 3.0 to 3.5 mV/fC, the 1.4 times the plan's 2.5 that the
+       swing allows. At 70 fC its output rises by about 240 mV at tt.
+     - ``linearity`` bench at every corner (row ``inl``)
    * - V4
      - A reset must raise park, not drop it.
      - minor
@@ -224,3 +226,46 @@ pattern carries no park error at all.
      - Mostly not. The kit's PSP model sets M_F's channel noise factor to 1.85, so M_F is made
        narrow rather than long, which also shrinks its gate-induced noise.
      - ``feedback`` bench (``rf_mohm``), ``make noise-devices``
+
+Review of the second landing
+----------------------------
+
+The channel with the drawn CSA was read again, with its netlists, its noise by device, its layout
+and its model. The rows below are the cases that the noise, reference and bias changes cover. This
+review numbers its cases S1 to S12 afresh, so they are not the cases of the second reading above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S5
+     - At the fast corner what follows CSA_OUT and the bias gave 73 % of the ENC power, and M1's
+       noise was 90 % flicker on 12 um2 of gate (291 e- from 100 Hz, 306 e- from 1 Hz).
+     - serious
+     - One filtered reference for the three slow stages (slow_reference), 32 pole-zero units behind
+       a 2 kOhm resistor, the gain moved forward with the bridged-T resistors at half their level,
+       320/1 um input pairs, M1 as two stacked 160/0.15 um devices, and the bias core at four times
+       its area. ENC from 1 Hz is 200.7, 190.8 and 220.5 e- at tt, slow and fast (commit c649fe2,
+       CSA extracted).
+     - ``noise`` bench, rows ``enc`` and ``enc_stretch``; ``make noise-devices`` at each corner
+   * - S6
+     - ENC was integrated from 100 Hz, where the output spectrum was still flat, because the
+       references enter after the differentiator.
+     - serious
+     - The noise bench integrates from 1 Hz and prints the share below 1 kHz, now 6.7, 7.7 and
+       5.7 % at tt, slow and fast, and the ENC above 1 kHz.
+     - ``noise`` bench (``enc_low_pct``, ``enc_above_1k_e``)
+   * - S11
+     - Two mismatch samples of the power bench at tt read 2.68 and 2.72 mW against 2.54 mW.
+     - minor
+     - The CSA's current reference moved every branch: the splitter and IB_CSA spread 4.3 % and the
+       core 2.1 % over 10 samples. The core diode and its mirrors have four times their area, and
+       the splitter and IB_CSA now spread 2.4 %. Ten samples at tt read 2.63 to 2.81 mW around
+       2.71 mW (commit c649fe2).
+     - ``power`` bench over 10 samples at tt, recorded in the design notes (not a row)
+

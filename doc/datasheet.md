@@ -5,7 +5,7 @@ rppd resistors and cap_cmim capacitors. It runs from a single 1.2 V supply that 
 pixel counters and serialisers of the imaging chip. A charge amplifier (CSA) with a telescopic
 core, gain-boosted by quasi-floating-gate amplifiers, turns the detector charge into a step of
 2 mV/fC. The slow path cancels the CSA's decay, differentiates the step and shapes it into a
-fourth-order complex-pole semi-Gaussian pulse of 394 ns peaking time and 5.0 mV/fC for amplitude
+fourth-order complex-pole semi-Gaussian pulse of 395 ns peaking time and 5.0 mV/fC for amplitude
 measurement. The fast path shapes the same step into a CR-RC pulse of about 30 ns for timing. A
 test mode injects known charges through eight on-chip capacitors, played by a small sequencer
 from an 8-bit pattern, so that a production tester can check the gain of every die.
@@ -32,17 +32,18 @@ and which run made it.
                 +------>| fast_shaper, CR-RC |----------------------------o FAST_OUT
                         +--------------------+
       +------+
-      | bias |--> bias currents, VIN_REF, VREF2, VPARK, VFB, VWELL, POR
+      | bias |--> bias currents, VIN_REF, VPARK, VFB, VWELL, POR
       +------+
 ```
 
 | Block | Contents |
 |---|---|
-| csa | nMOS input M1 (about 1 mA), nMOS and pMOS cascodes each regulated by a QFG booster, cascoded current splitter, C_F = 500 fF, pMOS feedback M_F (R_F 37 to 234 MOhm over the corners) |
+| csa | nMOS input M1 (about 1 mA, two stacked 160/0.15 um devices), nMOS and pMOS cascodes each regulated by a QFG booster, cascoded current splitter, C_F = 500 fF, pMOS feedback M_F (R_F 31 to 191 MOhm over the corners) |
 | pzc | 32 copies of C_F and of M_F, gates on VFB, which cancel the CSA's decay, behind a 2 kOhm series resistor that keeps their 16 pF off CSA_OUT |
-| slow_shaper | differentiator (R_0 C_0) and two bridged-T sections, each around a folded-cascode shaper_amp, then an RC output filter; tau_n = 228.6 ns |
+| slow_shaper | differentiator (R_0 C_0) and two bridged-T sections, each around a folded-cascode shaper_amp, then an RC output filter; tau_n = 225.7 ns |
+| slow_reference | REFS, VIN_REF filtered at 790 Hz for every slow stage, and bt2's reference a fixed fraction of VIN_REF tied to REFS by 99 pF, so that the three stages share one reference's noise |
 | fast_shaper | CR-RC of tau = 25.3 ns around fast_amp, fed from CSA_OUT |
-| bias | constant-gm reference with start-up, cascoded mirrors, replica legs for VIN_REF, VPARK, VFB, VREF2 and VWELL, and the power-on pulse POR |
+| bias | constant-gm reference with start-up, cascoded mirrors, replica legs for VIN_REF, VPARK, VFB and VWELL, and the power-on pulse POR |
 | inject | eight inject_unit cells, each a 100 fF cap_cmim with its top-plate switch (IN or VPARK) and bottom-plate switch (VINJL or VINJH) |
 | tm_sequencer | synthesisable SystemVerilog: shifts the pattern in, plays it and parks the units |
 
@@ -198,7 +199,7 @@ gives a single pulse and 11000000 and 10100000 give the pile-up patterns at 100 
 | cool-down | nothing, 8192 cycles | C_F discharges through R_F; TM_BUSY falls 8283 cycles after the fire edge (828 us at 10 MHz) |
 
 TM_FIRE and TM_LOAD are ignored while TM_BUSY is high, and a TM_FIRE held high plays once. The
-cool-down covers seven tau_F at the slow corner, where R_F is 234 MOhm and tau_F 117 us. Without
+cool-down covers almost eight tau_F at the slow corner, where R_F is 191 MOhm and tau_F 105 us. Without
 it a pattern fired again at once would pile the last one's charge onto CSA_OUT. The slow-path peak
 of each injection lies within 3% of a detector pulse of the same nominal charge at that corner's
 C_INJ (row test_charge above), because no top plate moves between the injections of a pattern.
@@ -245,6 +246,8 @@ schematic-png` and `make layout-png`.
 
 ![bias](schematics/bias.png)
 
+![slow_reference](schematics/slow_reference.png)
+
 ![pzc](schematics/pzc.png)
 
 ![shaper_amp](schematics/shaper_amp.png)
@@ -253,4 +256,4 @@ schematic-png` and `make layout-png`.
 
 ![inject_unit](schematics/inject_unit.png)
 
-![The drawn CSA, 242 by 255 um](csa_layout.png)
+![The drawn CSA, 329 by 256 um](csa_layout.png)

@@ -158,6 +158,27 @@ the pseudo-resistors conducted 3.7 times more than the replica meant there. MRPI
 fingers, which saturates the replica at every corner, and CCP is 1.25 pF to centre the corner, which
 is 764 to 3235 Hz (loop_boost_p).
 
+**M1 with four times its gate area kept its V_GS only as a stacked pair.** At 0.98 mA and 0.19 V
+on the drain (single-device sweeps at each corner), 80/0.15 um gives 0.479 V at the fast corner,
+a single 160/0.3 um only 0.354 V, 96/0.5 um 0.412 V and 80/0.6 um 0.451 V with g_m of 6.2 mS,
+whose lower g_m also raised every other CSA device's share. Two 160/0.15 um devices in series
+with one gate keep the short channel's V_GS (0.481 V at fast) and g_m (11.6, 9.0 and 14.3 mS at
+tt, slow and fast), so M1 is now M1A over M1B. M1 went from 107 to 73 e- at the fast corner. Two
+200/0.15 um devices gave 6 e- less at fast only, put IN 23 mV lower (0.503 V) and needed 2.5
+fingers for the 1/80 VWELL replica, so 2 x 160 was kept. The VIN_REF, VPARK and VWELL replicas
+are stacked pairs at the same fractions of M1. M1's larger gate leaks more through M_F, so
+CSA_OUT rests 12 mV above IN at the fast corner (3 mV before) and R_F there fell from 37 to
+31 MOhm.
+
+**Power moved with mismatch through the CSA's current reference.** Ten samples of the power bench
+at tt read 2.38 to 2.71 mW (sigma 0.098 mW) around 2.54 mW. Branch currents over the same
+samples (schematic CSA) gave the splitter a sigma of 4.3 %, the same as IB_CSA, which the
+splitter copies 42.5 times, and the core current 2.1 %, which moves every branch together. Both
+came from the 5/1 um core diode and output mirrors. At four times their area the splitter and
+IB_CSA spread 2.4 % and the core 1.2 %, and the power bench over 10 samples at tt reads 2.63 to
+2.81 mW (sigma 0.057 mW) around 2.71 mW (commit c649fe2, CSA extracted).
+
+
 ## Simulation
 
 **Newton does not find the operating point of the channel at every corner.** The nano-ampere
@@ -241,6 +262,22 @@ time by more than 0.4 us, and a tt run gave 120.3 us where the 2 ms run gave 120
 fault moved from the pulse bench to the channel bench, which sees it at every corner in a fifth of
 the time. The clean-clone run of commit 09f5750 then took 27.0 minutes.
 
+**An xschem netlist exited 10 with a complete netlist.** The first slow_reference schematic used
+iopin for every pin while its symbol gave some pins a direction, and `xschem -q` then exits 10,
+which make takes as a failure. The schematic now uses ipin and opin where the symbol says in and
+out.
+
+**Nodesets for removed nodes stop ngspice.** After the old reference filter was removed, every
+bench stopped with ".nodeset syntax error" on a node that no longer existed. The nodesets of
+removed instances were deleted by hand until `make nodesets` was run on the final circuit.
+
+**The start-up bench stopped once more at the slow corner.** On commit 42bdfee the slow corner
+ended with "timestep too small" on VDD at 17.3 us, before POR releases. On the next commit
+(c649fe2), which changed only the shaper amplifier's output sink and the shaper resistors, the
+same run completed (36.1 us and 222.8 us), so we take it as another numerical event of the
+power-up rather than a fault of the start-up.
+
+
 ## Slow shaper
 
 **The planned bt2 reference cannot hold SLOW_OUT above ground.** bt1 rests at VIN_REF, so with
@@ -317,6 +354,120 @@ bt2 reference divider from REFS instead of VIN_REF gave 293 e- at fast against 2
 does not follow VIN_REF's noise closely enough for the divider to cancel it. The next lever is the bias core
 itself, whose nMOS diode MN1 alone gives 78 e- at slow through its flicker noise.
 
+**bt1 could not follow a piled-up test pattern.** With the bridged-T capacitors doubled, bt1's
+falling output drives 22 pF of C2 into its virtual ground, and the class-A output sink of 76 uA
+(about 45 uA at the slow corner) limited its slope. The second injection of 11000000 at 40 fC read
+2.35 % low at slow and 1.86 % low at fast (testmode bench, commit 42bdfee), the model's slow peak
+missed by 6.5 % (model bench), and INL at fast was 0.37 %FS. Twice the sink current in
+shaper_amp (150 uA at tt) gives 0.37 and 0.45 % for the test charge, 0.67 % for the model and
+0.04 %FS of INL at fast, at 0.26 mW more power (2.71 mW at tt). One and a half times the sink gave
+0.79 % at fast for 2.58 mW, and bt1 back at its old resistor level with the old sink gave 0.86 %
+at fast with 5 e- more ENC, so the doubled sink was kept.
+
+**The differentiator kept its margin at N = 32.** The plan expected pm_diff to fall to about 43
+degrees when C_0 and C_PZC doubled. With R_S in front of C_PZC the load above 5 MHz is mostly
+resistive, and pm_diff rose (63.9 degrees at fast before the other changes; with R_S replaced by
+1 Ohm it read 58.8). The shaper amplifier needed no change for it.
+
+
+## Noise from 1 Hz
+
+The noise bench integrates the output spectrum from 1 Hz to 100 MHz, since a pulse-height
+measurement over a second sees the baseline wander as well. It also prints the share of the noise
+power below 1 kHz (enc_low_pct) and the ENC above 1 kHz. `make noise-devices` uses the same band
+and adds each device into one of six block groups: the CSA with its filters, pzc with the
+differentiator network, the three shaper amplifiers, the bridged-T resistors with the output
+filter, the bias block with the slow-path references, and the injection units.
+
+The channel as it stood (commit 260f45b, CSA extracted) gave these figures. The group figures
+count the series resistors of the kit's MIM capacitors, under 0.5 e- in all, with the bench.
+
+| Figure, e- rms | tt | slow | fast |
+|---|---|---|---|
+| enc_e from 1 Hz | 299.5 | 300.8 | 305.7 |
+| share below 1 kHz | 19.4 % | 24.1 % | 14.0 % |
+| ENC above 1 kHz | 268.9 | 262.1 | 283.5 |
+| CSA | 132.9 | 121.4 | 154.7 |
+| pzc and differentiator network | 128.8 | 124.4 | 133.8 |
+| shaper amplifiers | 128.4 | 128.0 | 133.5 |
+| shaper resistors and output filter | 119.4 | 115.6 | 123.7 |
+| bias and references | 156.1 | 173.8 | 134.5 |
+| injection | 1.5 | 0.6 | 3.7 |
+
+Below 1 kHz the fast corner carried 114 e-, of which 98 e- came from the bias block (the core
+diode MN1, the VREF2 leg and the VCNR diode) and 58 e- from the shaper amplifiers' flicker noise.
+Both reach SLOW_OUT after the differentiator, the only zero at DC, so the shaper passes them at
+their full DC gain.
+
+The changes went in the order below. Each row gives the split at the fast corner from `make
+noise-devices` on the commit named, CSA extracted. The stacked M1 was designed beside the other
+changes and merged after the pole-zero step, so its row comes later than in the plan.
+
+| Step, commit | Total | CSA | pzc, diff network | amplifiers | resistors | bias, references |
+|---|---|---|---|---|---|---|
+| as it stood, 260f45b | 305.0 | 154.7 | 133.8 | 133.5 | 123.7 | 134.5 |
+| one reference, 3af7ebb | 292.9 | 155.5 | 134.5 | 134.1 | 124.4 | 100.3 |
+| N = 32 behind R_S, e78348f | 282.4 | 154.1 | 101.1 | 139.2 | 126.7 | 102.2 |
+| gain forward and resistors halved, 8ebf1ca with the 160/1 um pairs | 251.9 | 154.8 | 94.8 | 121.2 | 82.7 | 95.1 |
+| input pairs 320/1 um, 8ebf1ca | 244.6 | 154.7 | 94.8 | 105.2 | 82.6 | 95.0 |
+| stacked M1, 6459e1d | 229.6 | 137.8 | 94.9 | 105.3 | 82.7 | 82.6 |
+| bias core at four times its area, no VREF2 leg, 166dfb1 | 221.8 | 138.4 | 95.0 | 105.9 | 82.6 | 54.7 |
+| output sink doubled and centred, c649fe2 | 220.0 | 137.7 | 94.7 | 106.1 | 82.2 | 53.3 |
+
+The final circuit (commit c649fe2, CSA extracted, noise bench and `make noise-devices`):
+
+| Figure, e- rms | tt | slow | fast |
+|---|---|---|---|
+| enc_e from 1 Hz | 200.7 | 190.8 | 220.5 |
+| share below 1 kHz | 6.7 % | 7.7 % | 5.7 % |
+| ENC above 1 kHz | 193.8 | 183.3 | 214.2 |
+| CSA | 111.3 | 97.4 | 137.7 |
+| pzc and differentiator network | 90.6 | 87.0 | 94.7 |
+| shaper amplifiers | 103.4 | 103.1 | 106.1 |
+| shaper resistors and output filter | 79.0 | 76.0 | 82.2 |
+| bias and references | 53.5 | 55.0 | 53.3 |
+| injection | 1.4 | 0.6 | 3.7 |
+
+The largest devices at fast are now M_F (85 e-), the two halves of M1 (57 and 47 e-), R_0, and
+each input device of the differentiator and bt1 amplifiers.
+
+**One reference.** REFS and REF2 were filtered apart, so the core and replica noise on each
+reached SLOW_OUT by its own path with a gain near one. The new slow_reference cell filters
+VIN_REF into REFS through 4 MOhm and 49 pF (790 Hz), with a POR transmission gate across the
+resistor so that REFS follows VIN_REF during start-up. bt2's reference is a divider from VIN_REF
+(RA 1.27 MOhm, RB 4.68 MOhm) tied to REFS by 99 pF, so above about 1.6 kHz it carries the
+noise of REFS, which then reaches SLOW_OUT with a gain of one. Below the corners VIN_REF reaches
+SLOW_OUT with the ratio of the baseline to VIN_REF, about 0.5. The divider's kT/C counts with
+the gain 1 + G2 and the filter's with a gain near one, about 20 and 11 e-. The divider keeps
+SLOW_OUT at 0.29 V below VIN_REF at tt, as before. It needs no switch of its own, because 99 pF
+on 1 MOhm settles in about 0.5 ms, and REF2 starts at REFS. The divider cannot hang on REFS,
+because its current through 4 MOhm would move the differentiator's virtual ground off IN.
+
+**Gain forward.** Every source after the differentiator counts at the input divided by the gain
+ahead of it. The differentiator now gives 3.5 mV/fC (from 3.0), bt1 3.6 (from 3.2) and bt2
+1.341 (from 1.76), and both bridged-T sections run at half their resistor level with twice their
+capacitance. At 70 fC the differentiator output rises by about 240 mV and bt1 falls by about
+310 mV at the fast corner, where it rests near 0.52 V.
+
+**Input pairs.** Twice the current in the differentiator and bt1 amplifiers made their noise
+worse (126.7 e- against 117.7 e- for the group, in a study run at fast), because the folding
+sources' noise grew with the current while the pair's g_m did not. Twice the width at the same
+current (320/1 um) took the group from 117.7 to 103.1 e-, mostly through the pair's flicker
+noise. 480/1 and 640/1 um gave 99.1 and 98.2 e-, too little for the gate area and leakage. The
+pair's g_m rose by only 10 %, but its gate capacitance doubled on each virtual ground, and the
+Miller capacitor went from 1.30 to 1.73 pF to keep the loops' margins (1.44 pF, scaled with g_m
+alone, left loop_shaper2 at 65.1 degrees at fast).
+
+**Bias core.** MN1, MN2, MP1 and MP2 and every mirror on their gates (L = 2 um for nMOS and 4 um
+for pMOS, at the same W/L) have four times their area. The VREF2 leg went with the old bt2
+reference. With both changes power at tt fell from 2.539 to 2.453 mW. The VCNR diode was a single 0.15/0.15 um device and is now four
+stacked 4-finger stages, which also brought the replicas' drains within 5 mV of M1's drain
+(12 mV before). IN less VIN_REF is 2.1, 1.1 and 1.1 mV at tt, slow and fast.
+
+**Where the plan's levers did not apply.** A longer csa_filter resistor (5 MOhm instead of
+517 kOhm) removed RF1 and RF2 from the split, but the splitter's gate leakage then dropped 41 mV
+across it at the fast corner, and IN fell 19 mV below VIN_REF. csa_filter stays as it was.
+
 ## Fast shaper
 
 **The folded-cascode bias left no output swing.** The first pMOS cascode gate diode (0.5/2 um) put
@@ -351,6 +502,18 @@ no change of current.
 among others. The shaper's rppd and cap_cmim spread moves it by about 19%, and 85 C adds 7 to 10
 ns against -20 C; the sign-off corners pair the two so that they partly cancel. No fix yet: the
 channel is untrimmed, and the case stands in the pending list.
+
+**The fast path ran too fast behind R_S.** Keeping C_PZC off CSA_OUT sped the CSA up, and
+fast_peaking_time fell to 22.3 ns at the fast corner against 22 ns. The fast shaper's tau went
+from 23 to 25.3 ns, which gives 29.6, 35.7 and 24.4 ns at tt, slow and fast.
+
+**CSA_OUT settles in two steps behind R_S.** Above 1/(2 pi R_S C_PZC), about 5 MHz, the CSA
+drives 2 kOhm with a loop gain near g_m1 R_S beta, about 4. CSA_OUT reaches about 85 % of its
+step in 3 ns and the rest with the R_S C_PZC time constant (98 % after 100 ns at tt). The fast
+peak at 40 fC fell from 48.5 to 45.8 mV at tt. pm_csa fell from 84.0 to 68.4 degrees at slow,
+and the main loop now crosses at 320 MHz at tt, above the n booster's 260 MHz, while the booster
+rows kept their figures.
+
 
 ## Injection
 
@@ -524,6 +687,12 @@ static cubics are gone, which pays for the longer transfer deck, and a corner ta
 The INL is within 15 % of the linearity bench at every corner. The CSA's own cubic now only
 shapes the CSA_OUT of the pile-up record, because the differentiator's terms already hold it.
 
+**The model missed the pole of R_S.** Read as C_PZC in parallel with R_PZ, the pole-zero network
+lost the 32 ns pole, and the model's peaking time was 379.7 ns against 395.1 ns. The model now
+reads R_S from the network's admittance at 100 MHz and takes it off before reading C_PZC and
+R_PZ, and gives 396.9 ns.
+
+
 ## Layout of the charge amplifier
 
 The CSA is drawn by layout/csa.tcl from the kit's Magic generators. Every device sits in a guard
@@ -550,6 +719,24 @@ drawn as arrays. The splitter rows keep a two-finger dummy at each end, and M1 o
 the filters were split out removed MPD, and LVS reported PDC and SPL unmatched. The line was
 restored, and the schematic was then redrawn with wires, whose netlist equals the old one line
 for line.
+
+**An array of 0.15 um channels shorted IN to VSS.** M1A and M1B drawn as arrays of 80 fingers by
+two rows failed LVS with IN and VSS shorted, because an array's gate wire runs on metal2 between
+stripe wires only 0.53 um apart at L = 0.15 um. M1A and M1B are single rows of 160 fingers.
+
+**The longer M1 row coupled OUT to the p booster's gate.** With M2 after the two 160-finger rows,
+the OUT track ran 85 um further beside G6, their coupling rose from 12.8 to 26.5 fF, and through
+the p booster this positive feedback moved the extracted open loop's pole pair near 10 kHz into
+the right half-plane; loop_csa then found a negative in-band loop gain at tt and slow. That pair
+was already in the right half-plane at slow before the change, with Tian's loop gain still
+positive. With M2 placed first in the row, G6 to OUT is 7.2 fF and the pair is damped. The
+drawn CSA is now 329 by 256 um (84,015 um2).
+
+**The kit caps one MIM device at 5625 um2.** The 82 um units in bias and csa_filter and the 81.6 um
+units of the old reference filter are over it (rule MIM.g). Those cells are not drawn yet; every
+capacitor added here is at most 74 by 74 um, and the large units must be split before those
+cells are drawn.
+
 
 ## Planted faults
 
