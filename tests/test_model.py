@@ -243,9 +243,9 @@ def test_networks_are_read_by_node_pair():
     elements = model_bench.network_elements()
     values = {(subcircuit, name): 1.0 for subcircuit, name, *_ in elements}
     found = model_bench.networks(elements, values)
-    # bt1 has two C3 units and two C2 units, each of 1 in this count, and its C3 node has a wire load
-    assert found["bt1"]["c_3"] == 3.0
-    assert found["bt1"]["c_2"] == 2.0
+    # bt1 has four C3 units and three C2 units, each of 1 in this count, and its C3 node has a wire load
+    assert found["bt1"]["c_3"] == 5.0
+    assert found["bt1"]["c_2"] == 3.0
     assert found["diff"]["r_0"] == 1.0
 
 
