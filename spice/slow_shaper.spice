@@ -4,7 +4,7 @@
 * Capacitors are square cap_cmim, C = 1.5 fF/um2 * area + 40 aF/um * perimeter,
 * in units of at most 74 x 74 um, under the kit's largest MIM area.
 
-* tau_n = 225.7 ns. The ideal shaper would peak at 1.494 tau_n, and the
+* tau_n = 225.1 ns. The ideal shaper would peak at 1.494 tau_n, and the
 * amplifiers, the output filter and the 32 ns pole of R_S in pzc add about
 * 54 ns, so the typical peaking time from 1% of the peak is 395 ns.
 
@@ -21,21 +21,21 @@
 * C_0 = N C_F (2 mV/fC) / (3.5 mV/fC) = 9.14 pF with N = 32, two units
 XC0A DIFF PZ cap_cmim w=55.14e-6 l=55.14e-6 m=1
 XC0B DIFF PZ cap_cmim w=55.14e-6 l=55.14e-6 m=1
-* R_0 = tau_n / (A0 C_0) = 16.73 kOhm
-XR0 DIFF PZ VSS rppd w=2e-6 l=129.20e-6 b=0 m=1
+* R_0 = tau_n / (A0 C_0) = 16.68 kOhm
+XR0 DIFF PZ VSS rppd w=2e-6 l=128.85e-6 b=0 m=1
 XCW1 PZ VSS cparasitic C=30f
 XCW2 DIFF VSS cparasitic C=30f
 .ends diff_network
 
 * first bridged-T, A1 = 1.4166647, W1 = 0.5978596, G1 = 3.6
-* R = 6.16 kOhm. The level is set by the resistors' noise against the
+* R = 6.14 kOhm. The level is set by the resistors' noise against the
 * capacitor area: R6 at 100 kOhm alone would add about 300 e- rms.
 .subckt bt1_network IN VG OUT VSS
-* R6 = (R1 + R2) / G1 = 3.424 kOhm
-XR6 IN VG VSS rppd w=2e-6 l=26.22e-6 b=0 m=1
+* R6 = (R1 + R2) / G1 = 3.415 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=26.15e-6 b=0 m=1
 * R1 = R2 = R
-XR1 OUT MID VSS rppd w=2e-6 l=47.43e-6 b=0 m=1
-XR2 MID VG VSS rppd w=2e-6 l=47.43e-6 b=0 m=1
+XR1 OUT MID VSS rppd w=2e-6 l=47.30e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=47.30e-6 b=0 m=1
 * C3 = tau_n / (A1 R) = 25.86 pF, four units, returned to VSS
 XC3A MID VSS cap_cmim w=65.60e-6 l=65.60e-6 m=1
 XC3B MID VSS cap_cmim w=65.60e-6 l=65.60e-6 m=1
@@ -52,11 +52,11 @@ XCW3 MID VSS cparasitic C=20f
 
 * second bridged-T, A2 = 1.2036832, W2 = 1.2994843, G2 = 1.341
 .subckt bt2_network IN VG OUT VSS
-* R6 = (R1 + R2) / G2 = 18.37 kOhm
-XR6 IN VG VSS rppd w=2e-6 l=141.89e-6 b=0 m=1
-* R1 = R2 = R = 12.32 kOhm
-XR1 OUT MID VSS rppd w=2e-6 l=95.05e-6 b=0 m=1
-XR2 MID VG VSS rppd w=2e-6 l=95.05e-6 b=0 m=1
+* R6 = (R1 + R2) / G2 = 18.32 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=141.50e-6 b=0 m=1
+* R1 = R2 = R = 12.29 kOhm
+XR1 OUT MID VSS rppd w=2e-6 l=94.79e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=94.79e-6 b=0 m=1
 * C3 = tau_n / (A2 R) = 15.23 pF, two units, returned to VSS
 XC3A MID VSS cap_cmim w=71.20e-6 l=71.20e-6 m=1
 XC3B MID VSS cap_cmim w=71.20e-6 l=71.20e-6 m=1
