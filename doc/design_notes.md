@@ -370,6 +370,15 @@ resistive, and pm_diff rose (63.9 degrees at fast before the other changes; with
 1 Ohm it read 58.8). The shaper amplifier needed no change for it.
 
 
+**The peaking time was centred again after the noise changes.** R_S added a 32 ns pole and the
+amplifiers changed, so the shaper's resistors were scaled three times with the capacitors kept.
+Centred between the slow and fast corners (tau_n 225.7 ns, commit c649fe2) the pulse bench gave
+394.7, 476.1 and 322.9 ns at tt, slow and fast, and the crossings left the window by up to
+4.3 ns (484.3 ns at ss_low_hot, 317.6 ns at ff_high_cold). Centred between those two crossings
+(tau_n 225.1 ns, commit e5b03a8) they read 483.3 and 316.9 ns, 3.3 and 3.1 ns outside, while tt,
+slow and fast read 393.9, 475.0 and 322.2 ns. The second centring was kept, because it leaves
+the least excursion at the crossings and still 2.2 ns at the fast corner.
+
 ## Noise from 1 Hz
 
 The noise bench integrates the output spectrum from 1 Hz to 100 MHz, since a pulse-height
