@@ -4,6 +4,9 @@
 .include spice/fast_shaper.spice
 .include spice/pudex.spice
 
+* SLOW_OUT load, the largest that the datasheet allows unless a run sets another
+.param slow_load=1p
+
 .subckt testbed VDD IN SLOW_OUT FAST_OUT VINJH_PIN VINJL_PIN PARK_PIN
 + INJ0_PIN INJ1_PIN INJ2_PIN INJ3_PIN INJ4_PIN INJ5_PIN INJ6_PIN INJ7_PIN
 
@@ -11,7 +14,7 @@
 cdetector IN 0 2p
 
 * next stages
-cslow SLOW_OUT 0 1p
+cslow SLOW_OUT 0 {slow_load}
 cfast FAST_OUT 0 0.2p
 
 * pin drivers and bond wires, estimated
