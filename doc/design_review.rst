@@ -269,3 +269,23 @@ review numbers its cases S1 to S12 afresh, so they are not the cases of the seco
        2.71 mW (commit c649fe2).
      - ``power`` bench over 10 samples at tt, recorded in the design notes (not a row)
 
+
+Later findings
+--------------
+
+Cases found in the channel after the second landing, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With SLOW_OUT unloaded the peaking time read 319.3 ns at fast.
+     - minor
+     - Output filter at 1.33 kOhm and 30 pF, where 1 pF moves its pole by 3 %; shaper re-centred.
+     - ``pulse`` bench, row ``peaking_time_unloaded``

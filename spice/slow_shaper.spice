@@ -4,9 +4,9 @@
 * Capacitors are square cap_cmim, C = 1.5 fF/um2 * area + 40 aF/um * perimeter,
 * in units of at most 74 x 74 um, under the kit's largest MIM area.
 
-* tau_n = 225.1 ns. The ideal shaper would peak at 1.494 tau_n, and the
+* tau_n = 226.9 ns. The ideal shaper would peak at 1.494 tau_n, and the
 * amplifiers, the output filter and the 32 ns pole of R_S in pzc add about
-* 54 ns, so the typical peaking time from 1% of the peak is 395 ns.
+* 55 ns, so the typical peaking time from 1% of the peak is 395 ns.
 
 * Gain is spread as 3.5 mV/fC at DIFF, G1 = 3.6 and G2 = 1.341 (5.0 mV/fC at
 * SLOW_OUT, where 0.311 x 3.5 G1 G2 = 5.25 is 5% above the ideal shaper to make
@@ -21,21 +21,21 @@
 * C_0 = N C_F (2 mV/fC) / (3.5 mV/fC) = 9.14 pF with N = 32, two units
 XC0A DIFF PZ cap_cmim w=55.14e-6 l=55.14e-6 m=1
 XC0B DIFF PZ cap_cmim w=55.14e-6 l=55.14e-6 m=1
-* R_0 = tau_n / (A0 C_0) = 16.68 kOhm
-XR0 DIFF PZ VSS rppd w=2e-6 l=128.85e-6 b=0 m=1
+* R_0 = tau_n / (A0 C_0) = 16.82 kOhm
+XR0 DIFF PZ VSS rppd w=2e-6 l=129.88e-6 b=0 m=1
 XCW1 PZ VSS cparasitic C=30f
 XCW2 DIFF VSS cparasitic C=30f
 .ends diff_network
 
 * first bridged-T, A1 = 1.4166647, W1 = 0.5978596, G1 = 3.6
-* R = 6.14 kOhm. The level is set by the resistors' noise against the
+* R = 6.20 kOhm. The level is set by the resistors' noise against the
 * capacitor area: R6 at 100 kOhm alone would add about 300 e- rms.
 .subckt bt1_network IN VG OUT VSS
-* R6 = (R1 + R2) / G1 = 3.415 kOhm
-XR6 IN VG VSS rppd w=2e-6 l=26.15e-6 b=0 m=1
+* R6 = (R1 + R2) / G1 = 3.441 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=26.36e-6 b=0 m=1
 * R1 = R2 = R
-XR1 OUT MID VSS rppd w=2e-6 l=47.30e-6 b=0 m=1
-XR2 MID VG VSS rppd w=2e-6 l=47.30e-6 b=0 m=1
+XR1 OUT MID VSS rppd w=2e-6 l=47.68e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=47.68e-6 b=0 m=1
 * C3 = tau_n / (A1 R) = 25.86 pF, four units, returned to VSS
 XC3A MID VSS cap_cmim w=65.60e-6 l=65.60e-6 m=1
 XC3B MID VSS cap_cmim w=65.60e-6 l=65.60e-6 m=1
@@ -52,11 +52,11 @@ XCW3 MID VSS cparasitic C=20f
 
 * second bridged-T, A2 = 1.2036832, W2 = 1.2994843, G2 = 1.341
 .subckt bt2_network IN VG OUT VSS
-* R6 = (R1 + R2) / G2 = 18.32 kOhm
-XR6 IN VG VSS rppd w=2e-6 l=141.50e-6 b=0 m=1
-* R1 = R2 = R = 12.29 kOhm
-XR1 OUT MID VSS rppd w=2e-6 l=94.79e-6 b=0 m=1
-XR2 MID VG VSS rppd w=2e-6 l=94.79e-6 b=0 m=1
+* R6 = (R1 + R2) / G2 = 18.46 kOhm
+XR6 IN VG VSS rppd w=2e-6 l=142.64e-6 b=0 m=1
+* R1 = R2 = R = 12.38 kOhm
+XR1 OUT MID VSS rppd w=2e-6 l=95.55e-6 b=0 m=1
+XR2 MID VG VSS rppd w=2e-6 l=95.55e-6 b=0 m=1
 * C3 = tau_n / (A2 R) = 15.23 pF, two units, returned to VSS
 XC3A MID VSS cap_cmim w=71.20e-6 l=71.20e-6 m=1
 XC3B MID VSS cap_cmim w=71.20e-6 l=71.20e-6 m=1
@@ -70,13 +70,18 @@ XCW3 MID VSS cparasitic C=20f
 * output filter
 * bt2 passes its own amplifier noise at unity gain up to its loop bandwidth,
 * about 20 MHz, which adds some 160 e- rms. This RC outside the loop cuts it
-* at 4 MHz.
+* at 4 MHz. R_O is low against C_O, so that a SLOW_OUT load of 0 to 1 pF
+* moves the pole by about 3% and the peaking time by about 1 ns.
 .subckt output_filter IN OUT VSS
-* R_O = 4 kOhm
-XRO IN OUT VSS rppd w=2e-6 l=30.68e-6 b=0 m=1
-* C_O = 10 pF, two units
+* R_O = 1.33 kOhm
+XRO IN OUT VSS rppd w=2e-6 l=10.05e-6 b=0 m=1
+* C_O = 30 pF, six units
 XCOA OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
 XCOB OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
+XCOC OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
+XCOD OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
+XCOE OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
+XCOF OUT VSS cap_cmim w=57.68e-6 l=57.68e-6 m=1
 .ends output_filter
 
 .subckt slow_shaper VDD VSS PZ VIN_REF POR IB_DIFF IB_BT1 IB_BT2 SLOW_OUT

@@ -298,8 +298,7 @@ forward to 3.0 mV/fC at DIFF, G1 = 3.2 and G2 = 1.76. That keeps 5.0 mV/fC at SL
 swing limits of DIFF and bt1.
 
 **bt2 passed its own amplifier noise up to its loop bandwidth.** That is about 20 MHz and cost
-about 160 e-. A 4 kOhm, 10 pF filter outside the loop cuts it at 4 MHz. A 1 pF load moves that
-pole by about 10%.
+about 160 e-. An RC filter of 40 ns outside the loop cuts it at 4 MHz.
 
 **Finite amplifier bandwidth lengthened the peaking time by 3 to 9%.** With 50 MHz of gain-bandwidth
 and the output filter the typical peaking time was 432 ns. tau_n is pre-compensated to 241.8 ns
@@ -378,6 +377,28 @@ Centred between the slow and fast corners (tau_n 225.7 ns, commit c649fe2) the p
 (tau_n 225.1 ns, commit e5b03a8) they read 483.3 and 316.9 ns, 3.3 and 3.1 ns outside, while tt,
 slow and fast read 393.9, 475.0 and 322.2 ns. The second centring was kept, because it leaves
 the least excursion at the crossings and still 2.2 ns at the fast corner.
+
+**A light SLOW_OUT load took the peaking time under 320 ns at the fast corner.** The 4 kOhm,
+10 pF output filter took the SLOW_OUT load into the shaper's last pole, about 2.8 ns of peaking
+time per pF at fast, and every channel bench loaded SLOW_OUT with the 1 pF that the datasheet
+allows at most. Unloaded, the pulse bench gave 319.3 ns at fast. The filter keeps its 40 ns at a
+lower impedance, so that the load is a smaller part of its capacitance. Before re-centring, the
+pulse bench at fast gave these peaking times:
+
+| R_O, C_O | Unloaded | 1 pF | Change per pF |
+|---|---|---|---|
+| 4 kOhm, 10 pF | 319.3 ns | 322.2 ns | 2.8 ns |
+| 2 kOhm, 20 pF | 319.1 ns | 320.5 ns | 1.4 ns |
+| 1 kOhm, 40 pF | 318.8 ns | 319.5 ns | 0.7 ns |
+
+Once the shaper resistors are scaled to balance the worst crossings again, 2 kOhm leaves about
+0.5 ns above 320 ns at fast unloaded and 1 kOhm about 1.2 ns. We took 1.33 kOhm and 30 pF (six
+5 pF units), which leaves 1.0 ns, since 1 kOhm would add another 10 pF for 0.2 ns. The
+resistors went up by 0.8 % (tau_n 226.9 ns). The pulse bench then gives 393.8, 475.0 and 322.0 ns at tt, slow and fast with 1 pF,
+and 392.8, 473.9 and 321.0 ns unloaded. The worst crossings with 1 pF read 483.4 ns at
+ss_low_hot and 316.7 ns at ff_high_cold, 3.4 and 3.3 ns outside the window, against 3.3 and
+3.1 ns before. bt2's amplifier now sees a more resistive load above 4 MHz, and pm_shaper2 at fast
+rose from 77.6 to 81.1 degrees (loop_shaper2 bench).
 
 ## Noise from 1 Hz
 
