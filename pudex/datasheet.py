@@ -29,6 +29,9 @@ MODEL_FIGURES = (
 )
 CORNERS = ("tt", "slow", "fast")
 
+# stimulus that a bench holds fixed and its rows do not name
+BENCH_CONDITIONS = {"startup": "10 us supply ramp from 0 V"}
+
 
 def spec_rows(config):
     """Every [[spec]] row of a configuration and the files it includes, in order."""
@@ -112,14 +115,19 @@ def table(config, values, run, spec):
             lines.append(f"| {about} | not measured | | | | {limit(row)} | {row.get('unit', '')} | |")
             continue
         numbers = [value for _, value in measured]
-        typical = next((value for where, value in measured if where == "tt"), None)
+        # a row with `at` runs at "tt slow_load=0" and the like
+        corners = [where.split()[0] for where, _ in measured]
+        typical = next((value for corner, (_, value) in zip(corners, measured) if corner == "tt"), None)
         if "samples" in row:
             conditions = f"{row['samples']} mismatch samples at tt"
             typical = None
         elif row.get("corners"):
             conditions = ", ".join(row["corners"])
         else:
-            conditions = ", ".join(where for where, _ in measured)
+            conditions = ", ".join(dict.fromkeys(corners))
+        bench = row["figure"].split(".")[0]
+        if bench in BENCH_CONDITIONS:
+            conditions += f", {BENCH_CONDITIONS[bench]}"
         lines.append(f"| {about} | {conditions} | {number(min(numbers))} | {number(typical)} | "
                      f"{number(max(numbers))} | {limit(row)} | {row.get('unit', '')} | "
                      f"{source(spec, row['figure'])} |")

@@ -26,6 +26,20 @@ figure = "power.mw"
 max = 3
 about = "Power"
 corners = ["tt"]
+
+[[spec]]
+name = "gain_unloaded"
+figure = "channel.gain"
+min = 4
+about = "Gain, output unloaded"
+at = {load = 0}
+
+[[spec]]
+name = "bias_settled"
+figure = "startup.bias_us"
+max = 50
+unit = "us"
+about = "Bias settled"
 """
 
 VALUES = """row,where,value,unit,netlist
@@ -35,6 +49,12 @@ gain,fast,5.5,mV/fC,extracted
 offset,tt sample 1,1.5,mV,schematic
 offset,tt sample 2,-0.5,mV,schematic
 offset,tt sample 3,0.25,mV,schematic
+gain_unloaded,slow load=0,4.25,mV/fC,extracted
+gain_unloaded,tt load=0,4.75,mV/fC,extracted
+gain_unloaded,fast load=0,5.25,mV/fC,extracted
+bias_settled,tt,28.0,us,extracted
+bias_settled,slow,36.0,us,extracted
+bias_settled,fast,22.0,us,extracted
 """
 
 
@@ -46,7 +66,7 @@ SCHEMATIC = ".subckt csa IN OUT\nXM1 OUT IN 0 0 sg13_lv_nmos\n.ends csa\n"
 def files(tmp_path):
     (tmp_path / "config.toml").write_text(CONFIG)
     (tmp_path / "values.csv").write_text(VALUES)
-    for bench, cells in (("channel", EXTRACTED), ("pulse", SCHEMATIC), ("power", SCHEMATIC)):
+    for bench, cells in (("channel", EXTRACTED), ("pulse", SCHEMATIC), ("power", SCHEMATIC), ("startup", EXTRACTED)):
         for corner in ("tt", "slow"):
             (tmp_path / bench / corner).mkdir(parents=True)
             (tmp_path / bench / corner / "cells.spice").write_text(cells)
@@ -71,6 +91,18 @@ def test_samples_have_no_typical_and_any_order_gives_the_extremes(files):
     (files / "values.csv").write_text(reordered)
     again = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run", files)
     assert row_of(again, "Offset, mismatch samples") == row_of(text, "Offset, mismatch samples")
+
+
+def test_a_row_run_at_a_condition_takes_its_typical_from_tt(files):
+    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run", files)
+    assert row_of(text, "Gain, output unloaded") == (
+        "| Gain, output unloaded | slow, tt, fast | 4.25 | 4.75 | 5.25 | at least 4 |  | extracted CSA |")
+
+
+def test_the_start_up_rows_name_the_supply_ramp(files):
+    text = datasheet.table(files / "config.toml", datasheet.read_values(files / "values.csv"), "run", files)
+    assert row_of(text, "Bias settled") == (
+        "| Bias settled | tt, slow, fast, 10 us supply ramp from 0 V | 22.0 | 28.0 | 36.0 | at most 50 | us | extracted CSA |")
 
 
 def test_a_row_without_values_says_so(files):
