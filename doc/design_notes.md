@@ -246,6 +246,15 @@ eighth of the current; nothing needs a fast edge there. With it, 130 us of start
 ff_high_cold from the 10 us ramp (study runs of the startup bench cut at 130 us), and the
 records in doc/crossings.md were run again with it.
 
+**The testmode bench lost its operating point at ff_high_cold.** After the output filter change
+(commit 554a0cd), `make crossings` stopped the testmode bench at ff, 1.32 V, -20 C with bcs
+passives. Newton from the fast corner's nodesets, taken at 85 C, met a singular matrix at a bt2
+resistor, source stepping ended in NaN, and the power-up transient could not start from NaN. An
+operating-point run of the same deck without the nodesets converged there by source stepping,
+and on commit d5d9d2e the bench ran with them, so the cause is nodesets taken at another
+temperature, not the circuit. The sign-off corners converge by Newton. The case stands in the
+pending list until the nodesets cover the crossings too.
+
 **The capacitance measurement of the test-mode bench lost its operating point.** The corner's
 C_INJ was first taken from an AC run of a copy of the capacitor, and at the fast corner that AC
 run's operating point failed while every transient of the same deck converged. A 1 V step on the
