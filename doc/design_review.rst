@@ -289,3 +289,9 @@ Cases found in the channel after the second landing, each with its run.
      - minor
      - Output filter at 1.33 kOhm and 30 pF, where 1 pF moves its pole by 3 %; shaper re-centred.
      - ``pulse`` bench, row ``peaking_time_unloaded``
+   * - F2
+     - The start-up rows named no supply ramp. After a 1 ms ramp at slow the booster nodes stay
+       unsettled beyond 1 ms.
+     - minor
+     - The rows state the 10 us ramp, and the datasheet lists the 1 ms case.
+     - ``startup`` bench

@@ -15,52 +15,53 @@ schematics of the leaf cells.
 
 ## Results
 
-The figures come from `make test` (through `.ci/run`) on a clean clone of commit 183d000, which
-ran `signoff run` on signoff/pudex.toml and signoff/pudex_csa.toml in 26.2 minutes on two cores.
-Both ended SIGNOFF PASS, and every planted fault was caught. Every transistor bench simulates the
-drawn CSA from its C-only extraction (parallel fingers merged, see `make extract`); bias, pzc,
-the shaper and fast amplifiers and the injection units are schematics with estimated wire loads.
-signoff labels these rows "on the schematic" because the configuration is of kind models. Corners
-are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
-passives). Mismatch rows use 10 fixed-seed samples at tt. The datasheet has min, typ and max of
-every row.
+The figures come from `make test` (through `.ci/run`, 29.7 minutes in all with two simulations at a
+time) on a clean clone of commit ff0b62e, which ran `signoff run` on signoff/pudex.toml and
+signoff/pudex_csa.toml. Both ended SIGNOFF PASS, and every planted fault was caught. Every
+transistor bench simulates the drawn CSA from its C-only extraction (parallel fingers merged, see
+`make extract`); bias, pzc, the shaper and fast amplifiers and the injection units are schematics
+with estimated wire loads. signoff labels these rows "on the schematic" because the configuration
+is of kind models. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
+(ff, 1.32 V, 85 C, bcs passives). Mismatch rows use 10 fixed-seed samples at tt. SLOW_OUT carries
+1 pF except in peaking_time_unloaded. The datasheet has min, typ and max of every row.
 
 | Row | Limit | Worst | At | Margin | Status |
 |---|---|---|---|---|---|
-| function_typ, slow peak at 40 fC | 180 to 220 mV | 202.7 mV | tt | 17.3 mV | met |
-| function, slow peak at 40 fC | 160 to 240 mV | 220.9 mV | fast | 19.1 mV | met |
-| inl, 10 to 70 fC | 2 %FS | 0.30 %FS | slow | 1.70 %FS | met |
-| enc, 2 pF, from .noise | 400 e- rms | 291.2 e- | fast | 108.8 e- | met |
-| enc_stretch | 250 e- rms | 291.2 e- | fast | -41.2 e- | stretch, missed |
-| peaking_time, from 1% of peak | 320 to 480 ns | 322.8 ns | fast | 2.8 ns | met |
-| undershoot after 40 fC | 2% of peak | 0.58% | slow | 1.42% | met |
-| undershoot_mismatch | 2% of peak | 0.56% | tt sample 10 | 1.44% | met |
-| psr, 10 mV sine, 0.1 to 5 MHz | 1 fC | 0.35 fC | fast | 0.65 fC | met |
-| test_charge, 10 and 40 fC, single, 11000000 and 10100000 through the sequencer | 3% | 0.50% | slow | 2.50% | met |
-| test_charge_mismatch | 3% | 0.40% | tt sample 6 | 2.60% | met |
-| power at 1.2 V, 27 C | 3 mW | 2.539 mW | tt | 0.46 mW | met |
-| fast_peaking_time | 22 to 40 ns | 38.1 ns | slow | 1.9 ns | stretch, met |
-| pm_csa | 45 deg | 84.0 deg | slow | 39.0 deg | met |
-| pm_csa_drawn (pudex_csa, Magic's extraction as it is) | 45 deg | 84.0 deg | slow | 39.0 deg | met |
-| pm_boost_n | 45 deg | 66.7 deg | slow | 21.7 deg | met |
-| pm_boost_p | 45 deg | 96.7 deg | slow | 51.7 deg | met |
-| pm_diff | 45 deg | 60.6 deg | fast | 15.6 deg | met |
-| pm_shaper1 | 45 deg | 62.7 deg | fast | 17.7 deg | met |
-| pm_shaper2 | 45 deg | 70.2 deg | fast | 25.2 deg | met |
-| pm_fast | 45 deg | 84.6 deg | slow | 39.6 deg | met |
-| startup_bias | 50 us | 35.9 us | slow | 14.1 us | met |
-| startup_boosters | 1000 us | 219.4 us | slow | 780.6 us | met |
-| model_agreement, slow peak at 40 fC | 5% | 1.66% | slow | 3.34% | met |
+| function_typ, slow peak at 40 fC | 180 to 220 mV | 198.8 mV | tt | 18.8 mV | met |
+| function, slow peak at 40 fC | 160 to 240 mV | 219.7 mV | fast | 20.3 mV | met |
+| inl, 10 to 70 fC | 2 %FS | 0.10 %FS | slow | 1.90 %FS | met |
+| enc, 2 pF, from .noise | 400 e- rms | 219.5 e- | fast | 180.5 e- | met |
+| enc_stretch | 250 e- rms | 219.5 e- | fast | 30.5 e- | stretch, met |
+| peaking_time, from 1% of peak | 320 to 480 ns | 322.0 ns | fast | 2.0 ns | met |
+| peaking_time_unloaded, SLOW_OUT unloaded (project row) | 320 to 480 ns | 321.0 ns | fast | 1.0 ns | met |
+| undershoot after 40 fC | 2% of peak | 0.57% | slow | 1.43% | met |
+| undershoot_mismatch | 2% of peak | 0.59% | tt sample 1 | 1.41% | met |
+| psr, 10 mV sine, 0.1 to 5 MHz | 1 fC | 0.39 fC | fast | 0.61 fC | met |
+| test_charge, 10 and 40 fC, single, 11000000 and 10100000 through the sequencer | 3% | 0.48% | fast | 2.52% | met |
+| test_charge_mismatch | 3% | 0.52% | tt sample 10 | 2.48% | met |
+| power at 1.2 V, 27 C | 3 mW | 2.710 mW | tt | 0.29 mW | met |
+| fast_peaking_time | 22 to 40 ns | 24.5 ns | fast | 2.5 ns | stretch, met |
+| pm_csa | 45 deg | 68.0 deg | slow | 23.0 deg | met |
+| pm_csa_drawn (pudex_csa, Magic's extraction as it is) | 45 deg | 68.0 deg | slow | 23.0 deg | met |
+| pm_boost_n | 45 deg | 65.0 deg | slow | 20.0 deg | met |
+| pm_boost_p | 45 deg | 97.1 deg | slow | 52.1 deg | met |
+| pm_diff | 45 deg | 79.7 deg | fast | 34.7 deg | met |
+| pm_shaper1 | 45 deg | 75.9 deg | tt | 30.9 deg | met |
+| pm_shaper2 | 45 deg | 81.1 deg | fast | 36.1 deg | met |
+| pm_fast | 45 deg | 83.7 deg | slow | 38.7 deg | met |
+| startup_bias, 10 us supply ramp | 50 us | 36.0 us | slow | 14.0 us | met |
+| startup_boosters, 10 us supply ramp | 1000 us | 222.8 us | slow | 777.2 us | met |
+| model_agreement, slow peak at 40 fC | 5% | 1.33% | slow | 3.67% | met |
 | logic_bench, failed checks | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
 | flow_violations | 0 | 0 | | | met |
 | setup_slack, slow and fast, 5% derate | 0 ns | 67.3 ns | | 67.3 ns | met |
 | hold_slack, slow and fast, 5% derate | 0 ns | 0.11 ns | | 0.11 ns | met |
-| boost_n_gain (project row) | 15 dB | 27.9 dB | fast | 12.9 dB | met |
-| boost_p_gain (project row) | 15 dB | 17.3 dB | fast | 2.3 dB | met |
-| boost_n_corner (project row) | 0.5 to 5 kHz | 1596 Hz | slow | 1.1 kHz | met |
-| boost_p_corner (project row) | 0.5 to 5 kHz | 702 Hz | slow | 202 Hz | met |
-| feedback_resistance (project row) | 24 MOhm | 37.2 MOhm | fast | 13.2 MOhm | met |
+| boost_n_gain (project row) | 15 dB | 28.0 dB | fast | 13.0 dB | met |
+| boost_p_gain (project row) | 15 dB | 17.2 dB | fast | 2.2 dB | met |
+| boost_n_corner (project row) | 0.5 to 5 kHz | 1587 Hz | slow | 1.1 kHz | met |
+| boost_p_corner (project row) | 0.5 to 5 kHz | 711 Hz | slow | 211 Hz | met |
+| feedback_resistance (project row) | 24 MOhm | 31.3 MOhm | fast | 7.3 MOhm | met |
 | drc, lvs of the drawn CSA (pudex_csa) | clean, matched | | | | met |
 
 The planted faults are the shaper amplifier's Miller capacitor returned to VSS (caught by
@@ -69,13 +70,15 @@ follows it), the sequencer playing its pattern LSB first (caught by logic_bench)
 inverter's pMOS well tapped to VWELL in the layout (caught by LVS in pudex_csa).
 
 The crossings of supply, temperature and passive corners that the sign-off corners do not pair
-are in `doc/crossings.md`, with overload recovery and start-up from other supply ramps. At five
-of them the peaking time leaves its window by up to 3.0 ns, the least that any centring of the
-untrimmed shaper can leave; that case is the one row of `signoff/pending`.
+are in `doc/crossings.md`, with overload recovery and start-up from other supply ramps (`make
+crossings` of commit 554a0cd for the crossings). At four of them the peaking time leaves its window
+by up to 3.4 ns with 1 pF on SLOW_OUT and 4.2 ns unloaded, and no centring of the untrimmed shaper
+can leave less than about 3.3 ns. That case, the testmode bench that stops in its operating point
+at one crossing, and the locked rows of the two cells not drawn yet stand in `signoff/pending`.
 
 ![Slow and fast pulses for 10 to 70 fC at the typical corner](doc/datasheet/pulses.png)
 
-![The drawn CSA, 242 by 255 um, drawn from build/layout/csa.gds by layout/csa_png.py](doc/csa_layout.png)
+![The drawn CSA, 329 by 256 um, drawn from build/layout/csa.gds by layout/csa_png.py](doc/csa_layout.png)
 
 ## Running it
 

@@ -1,10 +1,11 @@
 # Crossings, overload and start-up
 
 These runs sit outside CI. The crossings combine the ends of the specification's supply and
-temperature ranges with process and passive corners that the sign-off corners do not pair. Every
-figure below comes from `make crossings` (`signoff sim studies/crossings.toml`, no mismatch) of
-commit e45673b on the channel with the extracted CSA, except the start-up table, which comes from
-the startup bench alone at the same crossings of commit b7a26c1; the other blocks are schematics.
+temperature ranges with process and passive corners that the sign-off corners do not pair. The
+crossing and start-up tables come from `make crossings` and `make startup-ramps` (`signoff sim
+studies/crossings.toml`, no mismatch) of commit 554a0cd on the channel with the extracted CSA;
+the other blocks are schematics. The overload and test-mode records at the end come from commit
+e45673b, an earlier circuit.
 
 | Corner | Process | VDD | Temp | Passives |
 |---|---|---|---|---|
@@ -18,103 +19,106 @@ the startup bench alone at the same crossings of commit b7a26c1; the other block
 
 ## Channel
 
-| Corner | Peaking time (ns) | Undershoot (%) | Test charge error (%) | Fast peaking (ns) |
-|---|---|---|---|---|
-| ss_low_hot | **483.9** | 0.57 | 0.13 | 37.6 |
-| ff_low_hot | 323.8 | 0.56 | 0.47 | 26.2 |
-| ff_high_cold | **317.6** | 0.54 | 0.10 | 25.5 |
-| tt_wcs | 477.6 | 0.54 | 0.07 | 36.4 |
-| tt_bcs | **319.9** | 0.57 | 0.09 | 26.3 |
-| ss_bcs | **318.4** | 0.60 | 0.34 | 27.9 |
-| ff_wcs | **482.6** | 0.51 | 0.24 | 36.0 |
+The peaking time is given with the testbed's 1 pF on SLOW_OUT and with SLOW_OUT unloaded, the two
+ends of the load that the datasheet allows. The other figures are with 1 pF.
 
-The peaking time leaves its 320 to 480 ns window at five crossings, by up to 3.9 ns (3.9 ns over
-at ss_low_hot, 85 C, and 2.4 ns under at ff_high_cold, -20 C). It follows the shaper's rppd and
-cap_cmim time constants, which move by about 19% between the wcs and bcs passives, and it grows
-by 6 to 8 ns from -20 C to 85 C (475.6 ns at slow against 483.9 ns at ss_low_hot, 323.4 ns at
-fast against 317.6 ns at ff_high_cold). The sign-off corners pair the wcs passives with the cold
-end and the bcs passives with the hot end, so the two effects partly cancel there. The crossings
-spread the time constants by 1.52 times while the window is 1.50 wide, so no centring of the
-untrimmed shaper meets all of them; the case is listed in the pending list. The fast path stays
-within 22 to 40 ns everywhere (tau 23 ns since commit e45673b).
+| Corner | Peaking time, 1 pF (ns) | Peaking time, unloaded (ns) | Undershoot (%) | Test charge error (%) | Fast peaking (ns) |
+|---|---|---|---|---|---|
+| ss_low_hot | **483.4** | **482.2** | 0.57 | 0.36 | 36.2 |
+| ff_low_hot | 323.5 | 322.5 | 0.56 | 0.49 | 24.7 |
+| ff_high_cold | **316.7** | **315.8** | 0.52 | not measured | 24.1 |
+| tt_wcs | 475.9 | 474.7 | 0.53 | 0.32 | 35.6 |
+| tt_bcs | **319.5** | **318.5** | 0.55 | 0.34 | 24.5 |
+| ss_bcs | **318.8** | **317.9** | 0.60 | 0.44 | 24.7 |
+| ff_wcs | 479.5 | 478.3 | 0.50 | 0.39 | 35.6 |
 
-Three centrings of the slow shaper were tried. The third scales every shaper resistor by 0.998
-(tau_n 243.2 ns, commit 48b4e59), which puts the worst crossing above the window and the worst below
-it equally far out. The pulse bench alone at the crossings and the sign-off corners
-(`signoff sim studies/crossings.toml pulse --samples 0`) gave:
+The peaking time leaves its 320 to 480 ns window at four crossings, by up to 3.4 ns with 1 pF
+(3.4 ns over at ss_low_hot, 85 C, and 3.3 ns under at ff_high_cold, -20 C) and by up to 4.2 ns
+unloaded (315.8 ns at ff_high_cold). It follows the shaper's rppd and cap_cmim time constants,
+which move by about 19% between the wcs and bcs passives, and it grows by 5 to 8 ns from -20 C to
+85 C (475.0 ns at slow against 483.4 ns at ss_low_hot, 322.0 ns at fast against 316.7 ns at
+ff_high_cold). The sign-off corners pair the wcs passives with the cold end and the bcs passives
+with the hot end, so the two effects partly cancel there. The SLOW_OUT load of 1 pF adds 0.9 to
+1.2 ns. The crossings spread the time constants by 1.52 times while the window is 1.50 wide,
+so no centring of the untrimmed shaper meets all of them; the case is listed in the pending list.
+The fast path stays within 22 to 40 ns everywhere.
 
-| Corner | Peaking time (ns), commit 48b4e59 |
-|---|---|
-| ss_low_hot | **483.0** |
-| ff_low_hot | 323.2 |
-| ff_high_cold | **317.0** |
-| tt_wcs | 476.7 |
-| tt_bcs | **319.3** |
-| ss_bcs | **317.9** |
-| ff_wcs | **481.7** |
-| slow | 474.7 |
-| fast | 322.8 |
+At ff_high_cold the testmode bench stopped in its operating point (Design notes, Simulation), so
+the test charge there is not measured and stands in the pending list.
 
-| Centring | Commit | Typical peaking time (ns) | Worst excursion (ns) |
+The slow shaper is centred between the two worst crossings with 1 pF, so that the worst above the
+window and the worst below it lie equally far out. The pulse bench alone at the sign-off corners
+(`signoff sim studies/crossings.toml pulse --samples 0`, commit 554a0cd) gives:
+
+| Corner | Peaking time, 1 pF (ns) | Peaking time, unloaded (ns) |
+|---|---|---|
+| tt | 393.8 | 392.8 |
+| slow | 475.0 | 473.9 |
+| fast | 322.0 | 321.0 |
+
+| Centring | Commit | Typical peaking time (ns) | Worst excursion at a crossing, 1 pF (ns) |
 |---|---|---|---|
 | 1 | bb76c86 | 395.8 | 6.7 |
 | 2 | 5512109 | 394.9 | 3.9 |
 | 3 | 48b4e59 | 394.2 | 3.0 |
+| 4 | 554a0cd | 393.8 | 3.4 |
 
-Three nanoseconds is the least that any centring can leave, because the two worst crossings lie
-1.524 times apart against the window's 1.500.
+Each centring balances the circuit of its commit. About 3.3 ns is the least that any centring of
+the present circuit can leave, because its two worst crossings lie 1.526 times apart against the
+window's 1.500.
 
 ## Loops
 
 | Corner | pm_csa | pm_boost_n | pm_boost_p | pm_diff | pm_shaper1 | pm_shaper2 | pm_fast |
 |---|---|---|---|---|---|---|---|
-| ss_low_hot | 82.7 | 72.7 | 97.8 | 69.4 | 71.3 | 77.2 | 90.0 |
-| ff_low_hot | 88.3 | 72.6 | 98.2 | 62.2 | 63.4 | 71.2 | 89.5 |
-| ff_high_cold | 88.7 | 69.5 | 96.5 | 61.5 | 57.1 | 65.4 | 81.2 |
-| tt_wcs | 82.8 | 68.4 | 96.6 | 69.5 | 67.4 | 74.9 | 84.7 |
-| tt_bcs | 87.2 | 68.6 | 97.4 | 61.8 | 59.8 | 67.4 | 85.9 |
-| ss_bcs | 89.2 | 67.0 | 97.6 | 62.1 | 58.0 | 65.6 | 86.1 |
-| ff_wcs | 82.8 | 70.8 | 96.3 | 68.2 | 69.3 | 77.0 | 85.8 |
+| ss_low_hot | 71.5 | 72.8 | 98.2 | 91.1 | 85.6 | 89.8 | 88.9 |
+| ff_low_hot | 80.9 | 72.3 | 98.6 | 83.5 | 79.2 | 82.8 | 88.6 |
+| ff_high_cold | 80.4 | 68.8 | 96.6 | 70.6 | 67.1 | 77.2 | 80.9 |
+| tt_wcs | 72.0 | 67.6 | 96.8 | 82.3 | 77.7 | 86.9 | 84.1 |
+| tt_bcs | 76.5 | 67.7 | 97.7 | 78.0 | 73.4 | 79.8 | 85.1 |
+| ss_bcs | 73.3 | 65.4 | 98.1 | 79.0 | 73.1 | 79.5 | 85.0 |
+| ff_wcs | 76.5 | 70.9 | 96.5 | 82.4 | 79.4 | 87.3 | 85.3 |
 
 Phase margins are in degrees, at least 45 everywhere. The boosters keep their gain and corner
-inside the project's rows (nMOS 23.0 to 30.7 dB and 813 Hz to 4.0 kHz, pMOS 16.0 to 18.2 dB and
-759 Hz to 3.2 kHz).
+inside the project's rows (nMOS 22.3 to 30.7 dB and 770 Hz to 3.2 kHz, pMOS 15.9 to 18.1 dB and
+761 Hz to 3.2 kHz).
 
 ## Start-up
 
-`signoff sim studies/crossings.toml startup` at the seven crossings, commit b7a26c1.
+The startup bench at the seven crossings, from a 10 us supply ramp.
 
 | Corner | Bias within 5% (us) | CSA nodes within 10 mV (us) | Top plates from VPARK (mV) |
 |---|---|---|---|
-| ss_low_hot | 33.9 | 204.0 | 4.2e-05 |
-| ff_low_hot | 23.1 | 79.2 | 4.9e-05 |
-| ff_high_cold | 22.9 | 73.0 | 3.8e-06 |
-| tt_wcs | 32.7 | 141.3 | 2e-05 |
-| tt_bcs | 24.0 | 101.3 | 1.9e-05 |
-| ss_bcs | 26.3 | 149.7 | 3.6e-05 |
-| ff_wcs | 29.9 | 101.7 | 4.6e-06 |
+| ss_low_hot | 33.9 | 194.2 | 8.1e-05 |
+| ff_low_hot | 23.6 | 79.3 | 7.0e-05 |
+| ff_high_cold | 23.2 | 82.5 | 1.6e-05 |
+| tt_wcs | 32.8 | 144.3 | 5.9e-05 |
+| tt_bcs | 24.2 | 101.5 | 7.9e-05 |
+| ss_bcs | 26.5 | 150.9 | 1.0e-04 |
+| ff_wcs | 30.4 | 102.4 | 4.9e-06 |
 
-Every crossing now runs through. Earlier runs stopped with "timestep too small" on VDD in the
-step where POR began to fall, at ss_bcs (commit bb76c86) and then at ff_high_cold (commit
-5512109); the POR chain's last two inverters now drive that edge with 1 um channels (Design
-notes, Simulation).
+Every crossing runs through. Earlier runs stopped with "timestep too small" on VDD in the step
+where POR began to fall, at ss_bcs (commit bb76c86) and then at ff_high_cold (commit 5512109);
+the POR chain's last two inverters now drive that edge with 1 um channels (Design notes,
+Simulation).
 
 ## Start-up from other supply ramps
 
-`make startup-ramps` (commit b7a26c1) runs the startup bench with ramps of 1 us and 1 ms instead of
-10 us, at tt and slow. Times count from the start of the ramp.
+`make startup-ramps` runs the startup bench with a ramp of 1 us instead of 10 us, at tt and
+slow. Times count from the start of the ramp.
 
 | Corner | Ramp | Bias within 5% (us) | CSA nodes within 10 mV (us) | Top plates from VPARK (mV) |
 |---|---|---|---|---|
-| tt | 1 us | 23.3 | 115.9 | 0.00002 |
-| tt | 1 ms | 928.9 | 1621.6 | 0.006 |
-| slow | 1 us | 30.6 | 214.6 | 0.00004 |
-| slow | 1 ms | 946.1 | 1595.3 | 0.003 |
+| tt | 1 us | 23.8 | 117.8 | 8.4e-05 |
+| slow | 1 us | 30.8 | 217.9 | 1.1e-04 |
 
-With the 1 ms ramp the bias currents follow the supply and come within 5% of their final values
-before the ramp ends, and the CSA nodes settle 0.6 ms after it ends. The start-up rows are stated
-for the bench's 10 us ramp, so the 1 ms figures are records, not misses (`make startup-ramps`
-exits non-zero because signoff holds them to those rows). The top plates stay parked throughout.
+With a 1 ms supply ramp at the slow corner the CSA's booster nodes are not within 10 mV of their
+operating points 1 ms after the ramp, because POR releases their reset switches before the supply
+is up. The bench takes each node's final value from its last sample, 1.19 ms after the ramp, so
+it gives no settling time for a node that still drifts then, and its 1 ms runs are not quoted
+here. The start-up rows are stated for the bench's 10 us ramp (`make startup-ramps` exits
+non-zero because signoff holds the 1 ms runs to those rows). The top plates stay parked in every
+run, within 0.006 mV of VPARK.
 
 ## Overload
 

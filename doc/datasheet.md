@@ -40,7 +40,7 @@ and which run made it.
 |---|---|
 | csa | nMOS input M1 (about 1 mA, two stacked 160/0.15 um devices), nMOS and pMOS cascodes each regulated by a QFG booster, cascoded current splitter, C_F = 500 fF, pMOS feedback M_F (R_F 31 to 191 MOhm over the corners) |
 | pzc | 32 copies of C_F and of M_F, gates on VFB, which cancel the CSA's decay, behind a 2 kOhm series resistor that keeps their 16 pF off CSA_OUT |
-| slow_shaper | differentiator (R_0 C_0) and two bridged-T sections, each around a folded-cascode shaper_amp, then an RC output filter; tau_n = 225.7 ns |
+| slow_shaper | differentiator (R_0 C_0) and two bridged-T sections, each around a folded-cascode shaper_amp, then an RC output filter (1.33 kOhm, 30 pF); tau_n = 226.9 ns |
 | slow_reference | REFS, VIN_REF filtered at 790 Hz for every slow stage, and bt2's reference a fixed fraction of VIN_REF tied to REFS by 99 pF, so that the three stages share one reference's noise |
 | fast_shaper | CR-RC of tau = 25.3 ns around fast_amp, fed from CSA_OUT |
 | bias | constant-gm reference with start-up, cascoded mirrors, replica legs for VIN_REF, VPARK, VFB and VWELL, and the power-on pulse POR |
@@ -55,7 +55,7 @@ The schematics of the leaf cells are at the end of this sheet.
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, 0 V | shared with the counters and serialisers |
 | IN | input | rests at V_GS of M1, 0.45 to 0.70 V | detector electrode; charge flowing into IN gives positive pulses |
-| SLOW_OUT | output | rest 0.21 to 0.35 V, 5.0 mV/fC | semi-Gaussian pulse, load up to 1 pF |
+| SLOW_OUT | output | rest 0.21 to 0.35 V, 5.0 mV/fC | semi-Gaussian pulse, load 0 to 1 pF |
 | FAST_OUT | output | rest at VIN_REF, about 1.15 mV/fC | CR-RC pulse, load up to 0.2 pF |
 | VINJH, VINJL | input | 0.1 V to VDD - 0.2 V | test-mode levels; each injection carries C_INJ (VINJH - VINJL) |
 | TM_CLK | input | CMOS | sequencer clock, up to 10 MHz while injecting |
@@ -77,7 +77,7 @@ whatever the sequencer does.
 | Temperature | -20 | 27 | 85 | C |
 | Detector capacitance | | 2 | | pF |
 | Detector charge for the linearity figures | 10 | | 70 | fC |
-| SLOW_OUT load | | | 1 | pF |
+| SLOW_OUT load | 0 | | 1 | pF |
 | FAST_OUT load | | | 0.2 | pF |
 | VINJL, VINJH | 0.1 | | VDD - 0.2 | V |
 | TM_CLK while injecting | | 10 | 10 | MHz |
@@ -97,41 +97,42 @@ schematics with estimated wire loads.
 <!-- electrical table: written by pudex/datasheet.py, do not edit -->
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
-| Slow-path peak, 40 fC detector pulse, typical | tt | 203 | 203 | 203 | at least 180, at most 220 | mV | extracted CSA |
-| Slow-path peak, 40 fC detector pulse | tt, slow, fast | 183 | 203 | 221 | at least 160, at most 240 | mV | extracted CSA |
-| Slow-path integral nonlinearity, 10 to 70 fC | tt, slow, fast | 0.141 | 0.178 | 0.298 | at most 2 | %FS | extracted CSA |
-| Slow-path ENC, 2 pF detector, from .noise | tt, slow, fast | 276 | 280 | 291 | at most 400 | e- rms | extracted CSA |
-| Slow-path peaking time from 1% of peak | tt, slow, fast | 323 | 394 | 475 | at least 320, at most 480 | ns | extracted CSA |
-| Undershoot after a 40 fC pulse | tt, slow, fast | 0.519 | 0.555 | 0.576 | at most 2 | % of peak | extracted CSA |
-| Undershoot after a 40 fC pulse, mismatch samples | 10 mismatch samples at tt | 0.459 |  | 0.562 | at most 2 | % of peak | extracted CSA |
-| 10 mV peak supply sine, 100 kHz to 5 MHz, referred to the input | tt, slow, fast | 0.274 | 0.285 | 0.350 | at most 1 | fC | extracted CSA |
-| Injection peak against a detector pulse of equal nominal charge | tt, slow, fast | 0.0870 | 0.0870 | 0.495 | at most 3 | % | extracted CSA |
-| Injection peak against a detector pulse of equal nominal charge, mismatch samples | 10 mismatch samples at tt | 0.102 |  | 0.399 | at most 3 | % | extracted CSA |
-| Channel power at 1.2 V, 27 C | tt | 2.54 | 2.54 | 2.54 | at most 3 | mW | extracted CSA |
-| Slow-path ENC, stretch | tt, slow, fast | 276 | 280 | 291 | at most 250 | e- rms | extracted CSA |
-| Fast-path peaking time, stretch | tt, slow, fast | 25.8 | 31.1 | 38.1 | at least 22, at most 40 | ns | extracted CSA |
-| Charge amplifier loop phase margin | tt, slow, fast | 84.0 | 84.8 | 86.7 | at least 45 | deg | extracted CSA |
-| nMOS cascode booster loop phase margin | tt, slow, fast | 66.7 | 68.4 | 71.4 | at least 45 | deg | extracted CSA |
-| pMOS cascode booster loop phase margin | tt, slow, fast | 96.7 | 96.9 | 97.1 | at least 45 | deg | extracted CSA |
-| Differentiator amplifier loop phase margin | tt, slow, fast | 60.6 | 65.9 | 69.0 | at least 45 | deg | extracted CSA |
-| First bridged-T section loop phase margin | tt, slow, fast | 62.7 | 63.9 | 66.9 | at least 45 | deg | extracted CSA |
-| Second bridged-T section loop phase margin | tt, slow, fast | 70.2 | 71.4 | 74.0 | at least 45 | deg | extracted CSA |
-| Fast shaper loop phase margin | tt, slow, fast | 84.6 | 85.2 | 87.0 | at least 45 | deg | extracted CSA |
-| Bias currents within 5% of final after the supply ramp | tt, slow, fast | 22.1 | 28.2 | 35.9 | at most 50 | us | extracted CSA |
-| Charge amplifier inner nodes within 10 mV of final after the supply ramp | tt, slow, fast | 75.8 | 120 | 219 | at most 1000 | us | extracted CSA |
-| Model against transistors, slow-path peak at 40 fC | tt, slow, fast | 0.290 | 0.290 | 1.66 | at most 5 | % | model against the extracted CSA |
+| Slow-path peak, 40 fC detector pulse, typical | tt | 199 | 199 | 199 | at least 180, at most 220 | mV | extracted CSA |
+| Slow-path peak, 40 fC detector pulse | tt, slow, fast | 181 | 199 | 220 | at least 160, at most 240 | mV | extracted CSA |
+| Slow-path integral nonlinearity, 10 to 70 fC | tt, slow, fast | 0.0452 | 0.0771 | 0.101 | at most 2 | %FS | extracted CSA |
+| Slow-path ENC, 2 pF detector, from .noise | tt, slow, fast | 190 | 200 | 219 | at most 400 | e- rms | extracted CSA |
+| Slow-path peaking time from 1% of peak | tt, slow, fast | 322 | 394 | 475 | at least 320, at most 480 | ns | extracted CSA |
+| Undershoot after a 40 fC pulse | tt, slow, fast | 0.518 | 0.541 | 0.573 | at most 2 | % of peak | extracted CSA |
+| Undershoot after a 40 fC pulse, mismatch samples | 10 mismatch samples at tt | 0.506 |  | 0.588 | at most 2 | % of peak | extracted CSA |
+| 10 mV peak supply sine, 100 kHz to 5 MHz, referred to the input | tt, slow, fast | 0.308 | 0.318 | 0.391 | at most 1 | fC | extracted CSA |
+| Injection peak against a detector pulse of equal nominal charge | tt, slow, fast | 0.322 | 0.322 | 0.479 | at most 3 | % | extracted CSA |
+| Injection peak against a detector pulse of equal nominal charge, mismatch samples | 10 mismatch samples at tt | 0.186 |  | 0.518 | at most 3 | % | extracted CSA |
+| Channel power at 1.2 V, 27 C | tt | 2.71 | 2.71 | 2.71 | at most 3 | mW | extracted CSA |
+| Slow-path ENC, stretch | tt, slow, fast | 190 | 200 | 219 | at most 250 | e- rms | extracted CSA |
+| Fast-path peaking time, stretch | tt, slow, fast | 24.5 | 29.7 | 35.8 | at least 22, at most 40 | ns | extracted CSA |
+| Charge amplifier loop phase margin | tt, slow, fast | 68.0 | 74.0 | 80.1 | at least 45 | deg | extracted CSA |
+| nMOS cascode booster loop phase margin | tt, slow, fast | 65.0 | 67.6 | 71.3 | at least 45 | deg | extracted CSA |
+| pMOS cascode booster loop phase margin | tt, slow, fast | 97.1 | 97.2 | 97.3 | at least 45 | deg | extracted CSA |
+| Differentiator amplifier loop phase margin | tt, slow, fast | 79.7 | 80.5 | 85.5 | at least 45 | deg | extracted CSA |
+| First bridged-T section loop phase margin | tt, slow, fast | 75.9 | 75.9 | 79.6 | at least 45 | deg | extracted CSA |
+| Second bridged-T section loop phase margin | tt, slow, fast | 81.1 | 83.6 | 87.5 | at least 45 | deg | extracted CSA |
+| Fast shaper loop phase margin | tt, slow, fast | 83.7 | 84.5 | 86.4 | at least 45 | deg | extracted CSA |
+| Bias currents within 5% of final after the supply ramp | tt, slow, fast, 10 us supply ramp from 0 V | 22.7 | 28.2 | 36.0 | at most 50 | us | extracted CSA |
+| Charge amplifier inner nodes within 10 mV of final after the supply ramp | tt, slow, fast, 10 us supply ramp from 0 V | 113 | 122 | 223 | at most 1000 | us | extracted CSA |
+| Model against transistors, slow-path peak at 40 fC | tt, slow, fast | 0.134 | 0.498 | 1.33 | at most 5 | % | model against the extracted CSA |
 | Sequencer bench against its reference model, failed checks | tt | 0 | 0 | 0 | at most 0 |  | RTL in Icarus |
 | Sequencer outputs unknown after reset, Icarus | tt | 0 | 0 | 0 | at most 0 |  | RTL in Icarus |
 | Sequencer routed by the kit's flow, DRC and routing violations | tt | 0 | 0 | 0 | at most 0 |  | OpenROAD flow |
 | Sequencer worst setup slack, slow and fast corners, 5% derate | tt | 67.3 | 67.3 | 67.3 | at least 0 | ns | OpenROAD flow |
 | Sequencer worst hold slack, slow and fast corners, 5% derate | tt | 0.110 | 0.110 | 0.110 | at least 0 | ns | OpenROAD flow |
-| nMOS cascode booster, in-band loop gain | tt, slow, fast | 27.9 | 30.1 | 30.7 | at least 15 | dB | extracted CSA |
-| pMOS cascode booster, in-band loop gain | tt, slow, fast | 17.3 | 17.4 | 17.4 | at least 15 | dB | extracted CSA |
-| nMOS cascode booster, low-frequency corner of the quasi-floating gate | tt, slow, fast | 1596 | 2256 | 2906 | at least 500, at most 5000 | Hz | extracted CSA |
-| pMOS cascode booster, low-frequency corner of the quasi-floating gate | tt, slow, fast | 702 | 1139 | 2760 | at least 500, at most 5000 | Hz | extracted CSA |
-| R_F of M_F at the operating point, which sets its noise | tt, slow, fast | 37.2 | 87.9 | 234 | at least 24 | MOhm | extracted CSA |
+| nMOS cascode booster, in-band loop gain | tt, slow, fast | 28.0 | 30.1 | 30.5 | at least 15 | dB | extracted CSA |
+| pMOS cascode booster, in-band loop gain | tt, slow, fast | 17.2 | 17.3 | 17.3 | at least 15 | dB | extracted CSA |
+| nMOS cascode booster, low-frequency corner of the quasi-floating gate | tt, slow, fast | 1587 | 2226 | 2918 | at least 500, at most 5000 | Hz | extracted CSA |
+| pMOS cascode booster, low-frequency corner of the quasi-floating gate | tt, slow, fast | 711 | 1119 | 2682 | at least 500, at most 5000 | Hz | extracted CSA |
+| R_F of M_F at the operating point, which sets its noise | tt, slow, fast | 31.3 | 74.1 | 191 | at least 24 | MOhm | extracted CSA |
+| Slow-path peaking time from 1% of peak, SLOW_OUT unloaded | tt, slow, fast | 321 | 393 | 474 | at least 320, at most 480 | ns | extracted CSA |
 
-Figures from the CI run of commit 183d000.
+Figures from the CI run of commit ff0b62e.
 <!-- end of electrical table -->
 
 ### Model
@@ -140,26 +141,25 @@ The Python model (pudex/model.py) builds the channel's transfer from the paramet
 simulations give at each corner: C_F, R_F and the loop gain of the CSA, the pole-zero network, every
 resistor and capacitor of the shaper measured alone, each amplifier's gain and gain-bandwidth,
 each block's noise density and its supply transfer. Its nonlinearity comes from each shaper
-stage's measured large-signal pulse response, which the model adds to the stage's linear output
-(most of the channel's INL starts in the differentiator). The model bench runs those simulations,
-then the whole channel on transistors at 40 fC, and compares the two slow-path peaks (row
-model_agreement above).
+stage's measured large-signal pulse response, which the model adds to the stage's linear output.
+The model bench runs those simulations, then the whole channel on transistors at 40 fC, and
+compares the two slow-path peaks (row model_agreement above).
 
 <!-- model table: written by pudex/datasheet.py, do not edit -->
 | Figure | tt | slow | fast | Unit |
 |---|---|---|---|---|
-| Slow-path peak at 40 fC, transistors | 203 | 183 | 221 | mV |
-| Slow-path peak at 40 fC, model | 202 | 180 | 222 | mV |
-| Model against transistors | 0.290 | 1.66 | 0.566 | % |
-| Slow-path gain | 5.05 | 4.51 | 5.55 | mV/fC |
-| Slow-path peaking time from 1% of peak | 402 | 486 | 329 | ns |
-| Undershoot after 40 fC | 0.500 | 0.511 | 0.514 | % of peak |
-| ENC, 2 pF detector | 285 | 278 | 299 | e- rms |
-| Integral nonlinearity, 10 to 70 fC | 0.176 | 0.272 | 0.124 | %FS |
-| 10 mV supply sine, 100 kHz to 5 MHz, referred to the input | 0.283 | 0.270 | 0.351 | fC |
-| Fast-path peaking time | 29.9 | 36.4 | 24.7 | ns |
+| Slow-path peak at 40 fC, transistors | 199 | 181 | 220 | mV |
+| Slow-path peak at 40 fC, model | 198 | 178 | 220 | mV |
+| Model against transistors | 0.498 | 1.33 | 0.134 | % |
+| Slow-path gain | 4.94 | 4.46 | 5.50 | mV/fC |
+| Slow-path peaking time from 1% of peak | 398 | 482 | 325 | ns |
+| Undershoot after 40 fC | 0.508 | 0.504 | 0.532 | % of peak |
+| ENC, 2 pF detector | 198 | 188 | 218 | e- rms |
+| Integral nonlinearity, 10 to 70 fC | 0.0167 | 0.106 | 0.0558 | %FS |
+| 10 mV supply sine, 100 kHz to 5 MHz, referred to the input | 0.312 | 0.303 | 0.387 | fC |
+| Fast-path peaking time | 28.2 | 33.9 | 23.3 | ns |
 
-Figures from the model bench in the CI run of commit 183d000; the transistor peak is its run of the whole channel.
+Figures from the model bench in the CI run of commit ff0b62e; the transistor peak is its run of the whole channel.
 <!-- end of model table -->
 
 ## Typical curves
@@ -222,19 +222,22 @@ on one register edge.
 
 ## Known limits
 
-- The slow-path peaking time holds 320 to 480 ns at the sign-off corners. At five crossings of
-  supply, temperature and passive corners it leaves the window by up to 3.0 ns (483.0 ns at ss,
-  1.08 V, 85 C with wcs passives, and 317.0 ns at ff, 1.32 V, -20 C with bcs), because those
-  crossings spread the shaper's time constants by 1.52 times, the window is 1.50 wide, and the
-  shaper has no trim (doc/crossings.md).
+- The slow-path peaking time holds 320 to 480 ns at the sign-off corners for any SLOW_OUT load
+  from 0 to 1 pF. At four crossings of supply, temperature and passive corners it leaves the
+  window by up to 3.4 ns with 1 pF (483.4 ns at ss, 1.08 V, 85 C with wcs passives, and 316.7 ns
+  at ff, 1.32 V, -20 C with bcs) and by up to 4.2 ns unloaded (315.8 ns at the second), because
+  those crossings spread the shaper's time constants by 1.52 times, the window is 1.50 wide, and
+  the shaper has no trim (make crossings of commit 554a0cd, doc/crossings.md).
 - Charge drains from C_F only through R_F, so at high rates CSA_OUT sits lower by about Q R_F
-  times the rate. With 40 fC pulses at 20 kHz the model's pile-up record has CSA_OUT reaching
-  118 mV below its rest at tt, of which 80 mV is the pulse itself, and 226 mV at slow, where
-  R_F is largest. Past 20 kHz at slow and 50 kHz at tt it goes beyond the range over which the
-  model's CSA transfer was fitted, where the real CSA may leave its range. Up to 10 kHz the
-  slow-path peak moves by less than 0.15 % at every corner. Leakage into IN shifts CSA_OUT the
-  same way.
-- The ENC stretch goal of 250 e- is not met; the fast-path stretch window of 22 to 40 ns is.
+  times the rate. With 40 fC pulses at 20 kHz the model's pile-up record (commit ff0b62e) has
+  CSA_OUT reaching 108 mV below its rest at tt, of which 80 mV is the pulse itself, and 191 mV at
+  slow, where R_F is largest. From 20 kHz at slow and past 50 kHz at tt it goes beyond the range
+  over which the model's CSA transfer was fitted, so those figures are extrapolated and the real
+  CSA may leave its range. Up to 10 kHz the model's slow-path peak moves by less than 0.001 % at
+  every corner. Leakage into IN shifts CSA_OUT the same way.
+- With a 1 ms supply ramp at the slow corner the CSA's booster nodes are not within 10 mV of their
+  operating points 1 ms after the ramp, because POR releases their reset switches before the
+  supply is up.
 
 ## Circuit
 

@@ -30,41 +30,40 @@ by the measured input, and fit what is left at every time step as a2 x^2 + a3 x^
 linear term that is dropped), with x the charge over 100 fC. The differentiator's input is the
 detector itself, so its terms also hold the CSA's nonlinearity, and the CSA's own cubic only shapes
 the CSA_OUT that the pile-up record reports. The terms cover 20 ns before to 1 us after the pulse.
-At 70 fC and tt, for example, DIFF peaks at 188 mV, and its terms hold the edge back by up to 49 mV
-at 10 ns and take about 1 % off the area of the pulse.
+At 70 fC and tt on commit 09f5750, for example, DIFF peaked at 188 mV, and its terms held the
+edge back by up to 49 mV at 10 ns and took about 1 % off the area of the pulse.
 
 ## Agreement with the transistors
 
-From `signoff sim signoff/pudex.toml model --corner tt,slow,fast -j 1` on the working tree of
-commit 15ac4b7 with the model changes that commit 09f5750 holds, extracted CSA. The limit is the
+From the model bench in the CI run of commit ff0b62e, extracted CSA. The limit is the
 specification's 5 %.
 
 | Corner | Transistors, mV | Model, mV | Error | Model t_peak, ns | Model ENC, e- | Model PSR, fC |
 |---|---|---|---|---|---|---|
-| tt | 202.70 | 202.11 | 0.29 % | 401.8 | 285.0 | 0.28 |
-| slow | 183.30 | 180.25 | 1.66 % | 486.0 | 278.3 | 0.27 |
-| fast | 220.87 | 222.12 | 0.57 % | 328.7 | 298.5 | 0.35 |
+| tt | 198.78 | 197.79 | 0.50 % | 397.6 | 198.1 | 0.31 |
+| slow | 180.70 | 178.30 | 1.33 % | 481.6 | 188.5 | 0.30 |
+| fast | 219.72 | 220.02 | 0.13 % | 325.0 | 217.6 | 0.39 |
 
-Each corner takes 38 to 47 s on one core. The pulse and noise benches of the CI run of commit
-09f5750 gave 394.2, 474.7 and 322.8 ns of peaking time and 279.7, 275.8 and 291.2 e- of ENC at
-tt, slow and fast, so the model runs about 2 % long in peaking time and within 3 % in ENC.
+Each corner took 37 to 38 s there. The pulse and noise benches of the same run gave 393.8, 475.0
+and 322.0 ns of peaking time and 199.6, 189.7 and 219.5 e- of ENC at tt, slow and fast, so the
+model runs about 1 % long in peaking time and within 1 % in ENC.
 
-The model's integral nonlinearity over 10 to 70 fC follows the linearity bench (`signoff sim
-signoff/pudex.toml linearity --samples 0` at each corner, same working tree) within 15 %:
+The model's integral nonlinearity over 10 to 70 fC against the linearity bench of the same run:
 
 | Corner | Linearity bench, %FS | Model, %FS | Bench over model |
 |---|---|---|---|
-| tt | 0.178 | 0.176 | 1.01 |
-| slow | 0.298 | 0.272 | 1.10 |
-| fast | 0.141 | 0.124 | 1.14 |
+| tt | 0.077 | 0.017 | 4.6 |
+| slow | 0.101 | 0.106 | 0.95 |
+| fast | 0.045 | 0.056 | 0.81 |
 
-Nearly all of it comes from the differentiator. The CSA's edge pulls PZ down by 12 to 14 mV per
-10 fC (about 90 mV at 70 fC) before the differentiator amplifier answers, which is beyond the
-linear range of its input pair. DIFF's edge is then delayed, and its peak falls by 7 to 12 % from
-10 to 100 fC over the corners. We take this for slewing of the differentiator amplifier, though
-nothing inside the amplifier was measured. bt1 adds a little at the fast corner. A slow ramp
-through the stages shows none of this, which is why the static cubics that the model used before
-gave ten times too little.
+Both stay under 0.11 %FS. The model follows the bench within 20 % at slow and fast and gives a
+quarter of its figure at tt. On commit 09f5750, where the INL was two to three times larger,
+nearly all of it came from the differentiator: the CSA's edge pulled PZ down by 12 to 14 mV per
+10 fC (about 90 mV at 70 fC) before the differentiator amplifier answered, which is beyond the
+linear range of its input pair. DIFF's edge was then delayed, and its peak fell by 7 to 12 % from
+10 to 100 fC over the corners. We took this for slewing of the differentiator amplifier, though
+nothing inside the amplifier was measured. A slow ramp through the stages shows none of this,
+which is why static cubics gave ten times too little.
 
 ## Records
 
@@ -77,15 +76,17 @@ gave ten times too little.
 
 | Corner | ENC at 1, 2, 10 pF, e- | Worst PSR, 10 kHz to 10 MHz, fC | Peak shift at 10 kHz | CSA_OUT lowest at 50 kHz |
 |---|---|---|---|---|
-| tt | 269, 285, 545 | 0.28 | 0.00 % | -219 mV |
-| slow | 266, 278, 490 | 0.27 | 0.00 % | -503 mV |
-| fast | 276, 299, 642 | 0.35 | 0.00 % | -127 mV |
+| tt | 185, 198, 387 | 0.31 | 0.00 % | -192 mV |
+| slow | 176, 188, 366 | 0.30 | 0.00 % | -414 mV |
+| fast | 202, 218, 433 | 0.39 | 0.00 % | -117 mV |
+
+The table and the files come from `make model-records` of commit ff0b62e.
 
 The pulses of the pile-up record arrive at a fixed rate, not at random. The slow path itself
 hardly shifts, but the charge drains from C_F only through R_F, so CSA_OUT sits lower as the rate
 rises (by Q R_F times the rate). Where it falls further than the largest charge step that the CSA's
 cubic was fitted to, the row has `within_csa_fit` 0, its figures are extrapolated, and the real
-CSA may leave its range. At 50 kHz that is the case at tt and slow. Note that the large-signal
+CSA may leave its range. That is the case from 20 kHz at slow, 100 kHz at tt and 200 kHz at fast. Note that the large-signal
 terms were measured from rest, so the peak shift does not include any change of the CSA's or the
 differentiator's gain with the lower CSA_OUT level.
 
