@@ -390,9 +390,10 @@ the least excursion at the crossings and still 2.2 ns at the fast corner.
 **A light SLOW_OUT load took the peaking time under 320 ns at the fast corner.** The 4 kOhm,
 10 pF output filter took the SLOW_OUT load into the shaper's last pole, about 2.8 ns of peaking
 time per pF at fast, and every channel bench loaded SLOW_OUT with the 1 pF that the datasheet
-allows at most. Unloaded, the pulse bench gave 319.3 ns at fast. The filter keeps its 40 ns at a
-lower impedance, so that the load is a smaller part of its capacitance. Before re-centring, the
-pulse bench at fast gave these peaking times:
+allows at most. Unloaded, the pulse bench gave 319.3 ns at fast (commit d5d9d2e, CSA extracted).
+The filter keeps its 40 ns at a lower impedance, so that the load is a smaller part of its
+capacitance. Before re-centring, the pulse bench at fast gave these peaking times (study runs on
+commit d5d9d2e with the filter changed, CSA extracted):
 
 | R_O, C_O | Unloaded | 1 pF | Change per pF |
 |---|---|---|---|
@@ -401,13 +402,14 @@ pulse bench at fast gave these peaking times:
 | 1 kOhm, 40 pF | 318.8 ns | 319.5 ns | 0.7 ns |
 
 Once the shaper resistors are scaled to balance the worst crossings again, 2 kOhm leaves about
-0.5 ns above 320 ns at fast unloaded and 1 kOhm about 1.2 ns. We took 1.33 kOhm and 30 pF (six
-5 pF units), which leaves 1.0 ns, since 1 kOhm would add another 10 pF for 0.2 ns. The
-resistors went up by 0.8 % (tau_n 226.9 ns). The pulse bench then gives 393.8, 475.0 and 322.0 ns at tt, slow and fast with 1 pF,
-and 392.8, 473.9 and 321.0 ns unloaded. The worst crossings with 1 pF read 483.4 ns at
-ss_low_hot and 316.7 ns at ff_high_cold, 3.4 and 3.3 ns outside the window, against 3.3 and
-3.1 ns before. bt2's amplifier now sees a more resistive load above 4 MHz, and pm_shaper2 at fast
-rose from 77.6 to 81.1 degrees (loop_shaper2 bench).
+0.5 ns above 320 ns at fast unloaded and 1 kOhm about 1.2 ns (estimates from the crossings of
+those runs). We took 1.33 kOhm and 30 pF (six 5 pF units), which leaves 1.0 ns, since 1 kOhm
+would add another 10 pF for 0.2 ns. The resistors went up by 0.8 % (tau_n 226.9 ns). On commit
+554a0cd (pulse bench, CSA extracted) the peaking time is 393.8, 475.0 and 322.0 ns at tt, slow
+and fast with 1 pF, and 392.8, 473.9 and 321.0 ns unloaded. The worst crossings with 1 pF read
+483.4 ns at ss_low_hot and 316.7 ns at ff_high_cold, 3.4 and 3.3 ns outside the window, against
+3.3 and 3.1 ns on commit d5d9d2e. bt2's amplifier now sees a more resistive load above 4 MHz, and
+pm_shaper2 at fast rose from 77.6 to 81.1 degrees (loop_shaper2 bench on both commits).
 
 ## Noise from 1 Hz
 
