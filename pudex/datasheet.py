@@ -117,7 +117,7 @@ def table(config, values, run, spec):
         numbers = [value for _, value in measured]
         # a row with `at` runs at "tt slow_load=0" and the like
         corners = [where.split()[0] for where, _ in measured]
-        typical = next((value for where, value in measured if where.split()[0] == "tt"), None)
+        typical = next((value for corner, value in zip(corners, numbers) if corner == "tt"), None)
         if "samples" in row:
             conditions = f"{row['samples']} mismatch samples at tt"
             typical = None
